@@ -1,0 +1,30 @@
+* counter ring block run for the model: run from a dac-like ramp through the macro's driver
+
+vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd}
+
+venable enable_in 0 pwl(0 0 20n 0 20.1n {vdd})
+xenable enable_in 0 0 vdd_logic vdd_logic enable sky130_fd_sc_hd__buf_1
+xbias vdd 0 enable nbias pbias enkjit_bias
+
+* two runs of 80 ns, 100 ns apart, ramps of 50 ps; long enough for 17 ticks at the slowest corner
+vrun run_a 0 pwl(0 0 450n 0 450.05n {vdd} 530n {vdd} 530.05n 0 550n 0 550.05n {vdd} 630n {vdd} 630.05n 0)
+xrun run_a 0 0 vdd_logic vdd_logic run sky130_fd_sc_hd__buf_2
+xring vdd 0 run nbias pbias tick enkjit_cntring
+xtickrx tick 0 0 vdd_logic vdd_logic tick_rx sky130_fd_sc_hd__buf_1
+
+.control
+save v(vdd) v(tick_rx)
+tran 5p 640n 440n 20p
+let half = v(vdd)[0] / 2
+set half = $&half
+meas tran tfirst when v(tick_rx)=$half rise=1 td=545n
+meas tran tlast when v(tick_rx)=$half rise=17 td=545n
+meas tran tfirst_a when v(tick_rx)=$half rise=1 td=445n
+let start = tfirst - 550e-9
+let start_a = tfirst_a - 450e-9
+let period = (tlast - tfirst) / 16
+echo "ring_start_s = $&start"
+echo "ring_start_first_s = $&start_a"
+echo "tc_s = $&period"
+.endc

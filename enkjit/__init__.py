@@ -1,0 +1,1 @@
+"""enkjit: measurement, model driver and tester procedure of the entropy-source macro."""

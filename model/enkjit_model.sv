@@ -1,0 +1,205 @@
+`timescale 1ns/1fs
+
+// behavioural enkjit around the timing RTL; every delay comes from block runs at one
+// corner and is given as a plusarg (ns)
+module enkjit_model;
+
+    real clk_in_ns, run_ns, tick_ns, ctrl_ns, out_ns;
+    real ring_start_ns, tc_e_ns, tc_o_ns;
+    real chain_in_ns, chain_out_ns, mu_bf_ns, mu_bs_ns;
+    integer stages, cstart, cend, test_en, warmup_ns, cycles;
+    integer edges_file, report_file, scanned;
+    reg [8*256-1:0] edges_path, report_path;
+
+    // pins and nets
+    reg  enable, clk;
+    wire clk_logic, out_logic, tick_e_logic, tick_o_logic;
+    wire run_e, run_o, ctrl, bit_out, bit_valid;
+    wire [1:0] dbug;
+    reg  tick_e, tick_o;
+    wire run_e_ring, run_o_ring, ctrl_chain;
+
+    // interface delays
+    assign #(clk_in_ns) clk_logic = clk & enable;
+    assign #(run_ns)  run_e_ring = run_e;
+    assign #(run_ns)  run_o_ring = run_o;
+    assign #(tick_ns) tick_e_logic = tick_e;
+    assign #(tick_ns) tick_o_logic = tick_o;
+    assign #(ctrl_ns) ctrl_chain = ctrl;
+
+    enkjit_timing timing (
+        .clk(clk_logic), .enable(enable), .out(out_logic),
+        .tick_e(tick_e_logic), .tick_o(tick_o_logic), .raw(1'b0), .test_en(test_en[0]),
+        .cstart(cstart[6:0]), .cend(cend[6:0]),
+        .run_e(run_e), .run_o(run_o), .ctrl(ctrl), .bit_out(bit_out),
+        .bit_valid(bit_valid), .dbug(dbug)
+    );
+
+    // counter rings: first rise ring_start after run, then one per period
+    always begin
+        tick_e = 1'b0;
+        wait (run_e_ring === 1'b1);
+        #(ring_start_ns);
+        while (run_e_ring === 1'b1) begin
+            tick_e = 1'b1;
+            #(tc_e_ns / 2.0);
+            tick_e = 1'b0;
+            #(tc_e_ns / 2.0);
+        end
+    end
+
+    always begin
+        tick_o = 1'b0;
+        wait (run_o_ring === 1'b1);
+        #(ring_start_ns);
+        while (run_o_ring === 1'b1) begin
+            tick_o = 1'b1;
+            #(tc_o_ns / 2.0);
+            tick_o = 1'b0;
+            #(tc_o_ns / 2.0);
+        end
+    end
+
+    // lc chain: an edge moves through the stages at 1/mu_bf stage per ns in fast mode and
+    // 1/mu_bs in slow mode, so a mode change in mid-stage takes effect at once
+    localparam int MAX_EDGES = 16;
+    real progress [0:MAX_EDGES-1];
+    reg  level [0:MAX_EDGES-1];
+    integer head, count, slot;
+    real last_ns_chain, rate, exit_ns;
+    reg  chain_in, last_in, slow, chain_exit, chain_out;
+
+    always @(clk) chain_in <= #(chain_in_ns) clk & enable;
+
+    initial begin
+        head = 0;
+        count = 0;
+        last_in = 1'b0;
+        slow = 1'b0;
+        chain_exit = 1'b0;
+        last_ns_chain = 0.0;
+        #0;
+        forever begin
+            rate = slow ? 1.0 / mu_bs_ns : 1.0 / mu_bf_ns;
+            exit_ns = count > 0 ? (stages - progress[head]) / rate : 1.0e6;
+            if (exit_ns < 1.0e-5) exit_ns = 1.0e-5;
+            fork
+                @(chain_in);
+                @(ctrl_chain);
+                #(exit_ns);
+            join_any
+            disable fork;
+
+            for (slot = 0; slot < count; slot = slot + 1)
+                progress[(head + slot) % MAX_EDGES] += ($realtime - last_ns_chain) * rate;
+            last_ns_chain = $realtime;
+
+            while (count > 0 && progress[head] >= stages - 1.0e-4) begin
+                chain_exit = level[head];
+                head = (head + 1) % MAX_EDGES;
+                count = count - 1;
+            end
+
+            if (chain_in !== last_in) begin
+                if (count == MAX_EDGES) begin
+                    $display("model: too many edges in the chain");
+                    $fatal(1);
+                end
+                progress[(head + count) % MAX_EDGES] = 0.0;
+                level[(head + count) % MAX_EDGES] = chain_in;
+                count = count + 1;
+                last_in = chain_in;
+            end
+
+            slow = ctrl_chain;
+        end
+    end
+
+    always @(chain_exit) chain_out <= #(chain_out_ns) chain_exit & enable;
+    assign #(out_ns) out_logic = chain_out;
+
+    // event report: clk and out rises, ctrl rises and the registered outputs
+    always @(posedge clk)
+        if (enable) $fdisplay(report_file, "clk %0.6f", $realtime);
+    always @(posedge chain_out) $fdisplay(report_file, "out %0.6f", $realtime);
+    always @(posedge ctrl_chain) $fdisplay(report_file, "ctrl %0.6f", $realtime);
+    always @(posedge clk_logic)
+        #0.01 $fdisplay(report_file, "cycle %0.6f %0d %0d %0d%0d", $realtime,
+                        bit_valid, bit_out, dbug[1], dbug[0]);
+
+    function automatic real real_arg(input [8*32-1:0] name);
+        real value;
+        if (!$value$plusargs(name, value)) begin
+            $display("model: missing plusarg %0s", name);
+            $fatal(1);
+        end
+        return value;
+    endfunction
+
+    real edge_ns, last_ns;
+
+    initial begin
+        clk_in_ns      = real_arg("clk_in_ns=%f");
+        run_ns         = real_arg("run_ns=%f");
+        tick_ns        = real_arg("tick_ns=%f");
+        ctrl_ns        = real_arg("ctrl_ns=%f");
+        out_ns         = real_arg("out_ns=%f");
+        ring_start_ns  = real_arg("ring_start_ns=%f");
+        tc_e_ns        = real_arg("tc_e_ns=%f");
+        tc_o_ns        = real_arg("tc_o_ns=%f");
+        chain_in_ns    = real_arg("chain_in_ns=%f");
+        chain_out_ns   = real_arg("chain_out_ns=%f");
+        mu_bf_ns       = real_arg("mu_bf_ns=%f");
+        mu_bs_ns       = real_arg("mu_bs_ns=%f");
+        if (!$value$plusargs("stages=%d", stages) || stages < 2 || stages > 64) begin
+            $display("model: stages missing or out of range");
+            $fatal(1);
+        end
+        if (!$value$plusargs("cstart=%d", cstart) || !$value$plusargs("cend=%d", cend)) begin
+            $display("model: cstart and cend are needed");
+            $fatal(1);
+        end
+        if (!$value$plusargs("test_en=%d", test_en)) test_en = 1;
+        if (!$value$plusargs("edges=%s", edges_path) || !$value$plusargs("report=%s", report_path)) begin
+            $display("model: edges and report files are needed");
+            $fatal(1);
+        end
+
+        edges_file = $fopen(edges_path, "r");
+        if (edges_file == 0) begin
+            $display("model: cannot read %0s", edges_path);
+            $fatal(1);
+        end
+        report_file = $fopen(report_path, "w");
+
+        // the edges file holds the enable rise, then the clk rise times, all in ns
+        clk = 1'b0;
+        chain_in = 1'b0;
+        chain_out = 1'b0;
+        enable = 1'b1;
+        #1e-6 enable = 1'b0;
+        scanned = $fscanf(edges_file, "%f\n", edge_ns);
+        if (scanned != 1) begin
+            $display("model: empty edges file");
+            $fatal(1);
+        end
+        #(edge_ns) enable = 1'b1;
+        last_ns = edge_ns;
+        while ($fscanf(edges_file, "%f\n", edge_ns) == 1) begin
+            if (edge_ns <= last_ns + 2.0) begin
+                $display("model: clk edges out of order at %f ns", edge_ns);
+                $fatal(1);
+            end
+            // falling edge half a period after the rise before
+            #(edge_ns - $realtime) clk = 1'b1;
+            last_ns = edge_ns;
+            fork
+                #25.0 clk = 1'b0;
+            join_none
+        end
+        #100.0;
+        $fclose(report_file);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,55 @@
+import pytest
+
+from enkjit import leakage, model, spice
+
+
+def test_model_report(cases):
+    report = model.read_report(cases / "model_report.txt")
+    assert list(report.clk) == [125.0, 175.0, 225.0]
+    assert list(report.out) == [133.1, 192.75]
+    assert list(report.ctrl) == [176.2]
+    assert report.cycles[1] == (175.4, 0, 1, "10")
+    assert [cycle[3] for cycle in report.cycles] == ["00", "10", "10"]
+
+
+def test_garbled_model_report_fails(cases):
+    with pytest.raises(model.ModelError):
+        model.read_report(cases / "model_report_garbled.txt")
+    with pytest.raises(model.ModelError):
+        model.read_report(cases / "no_such_report.txt")
+
+
+def test_wrdata_columns(cases):
+    columns = spice.read_columns(cases / "wrdata.txt", ["time", "i(vdd)"])
+    assert list(columns["i(vdd)"]) == [-1e-5, -2e-5, -3e-5]
+    with pytest.raises(spice.SimulationError):
+        spice.read_columns(cases / "wrdata.txt", ["v(out)"])
+    with pytest.raises(spice.SimulationError):
+        spice.read_columns(cases / "missing.txt", ["time"])
+
+
+def test_figures_from_output():
+    text = "gain = 4.5\nnoise here\n x_ps=-3e-12 \nname = \ncase 1: 4 nA\n"
+    assert spice.parse_figures(text) == {"gain": 4.5, "x_ps": -3e-12}
+
+
+def test_liberty_leakage(cases):
+    table = leakage.liberty_leakage((cases / "tiny.lib").read_text())
+    assert table == {"lib__inv_1": 0.0025, "lib__dff_1": 0.0100}
+    cells = {"lib__inv_1": 4, "lib__dff_1": 2}
+    assert leakage.total_leakage_nw(cells, table) == pytest.approx(0.03)
+    with pytest.raises(leakage.LeakageError):
+        leakage.total_leakage_nw({"lib__nand2_1": 1}, table)
+
+
+def test_liberty_in_another_unit_fails(cases):
+    with pytest.raises(leakage.LeakageError):
+        leakage.liberty_leakage((cases / "tiny_unit_uw.lib").read_text())
+
+
+def test_analog_figure_must_be_printed_once():
+    assert leakage.analog_figure("x\nanalog_na = 12.5\n") == 12.5
+    with pytest.raises(leakage.LeakageError):
+        leakage.analog_figure("analog_na = 1\nanalog_na = 2\n")
+    with pytest.raises(leakage.LeakageError):
+        leakage.analog_figure("analog_na = \n")

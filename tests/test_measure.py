@@ -1,0 +1,148 @@
+import numpy as np
+import pytest
+
+from enkjit import measure
+from enkjit.measure import MeasureError
+
+
+def test_crossing_of_coarse_ramp_is_interpolated():
+    time = np.array([0.0, 1e-9, 2e-9])
+    value = np.array([0.0, 1.0, 1.0])
+    assert measure.crossings(time, value, 0.25, "rise") == pytest.approx([0.25e-9], abs=1e-18)
+
+
+def test_rise_and_fall_are_not_swapped():
+    time = np.array([0.0, 2.0, 2.2, 7.0, 7.4, 10.0]) * 1e-9
+    value = np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    rise = measure.crossings(time, value, 0.9, "rise")
+    fall = measure.crossings(time, value, 0.9, "fall")
+    assert rise == pytest.approx([2.1e-9], abs=1e-15)
+    assert fall == pytest.approx([7.2e-9], abs=1e-15)
+
+
+def test_sine_crossings_match_the_analytic_times():
+    period = 2.5e-9
+    time = np.linspace(0, 10e-9, 4001)
+    value = 0.9 + 0.9 * np.sin(2 * np.pi * time / period)
+    rise = measure.crossings(time, value, 0.9, "rise")
+    assert rise == pytest.approx(period * np.arange(1, 4), abs=2e-13)
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 2.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 2.0]),
+    ([0.0, 1.0], [0.0, float("nan")]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0], [0.0]),
+])
+def test_garbled_trace_fails(time, value):
+    with pytest.raises(MeasureError):
+        measure.crossings(time, value, 0.5)
+
+
+def test_unknown_edge_name_fails():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_periods_and_their_order():
+    assert measure.periods([0.0, 50.0, 101.0]) == pytest.approx([50.0, 51.0])
+    with pytest.raises(MeasureError):
+        measure.periods([0.0, 50.0, 40.0])
+    with pytest.raises(MeasureError):
+        measure.periods([1.0])
+
+
+def test_parity_deviations_known_answer():
+    assert measure.parity_deviations([1.0, 10.0, 3.0, 12.0]) == pytest.approx([-1.0, -1.0, 1.0, 1.0])
+
+
+def ideal_and_jittered(count=41, seed=7):
+    ideal = 50e-9 * np.arange(count)
+    rng = np.random.default_rng(seed)
+    return ideal, ideal + np.concatenate(([0.0], np.cumsum(20e-12 * rng.standard_normal(count - 1))))
+
+
+@pytest.mark.parametrize("factor, gain", [(4.0, 5.0), (-4.0, 3.0), (1.0, 2.0), (0.0, 1.0)])
+def test_gain_known_answers(factor, gain):
+    ideal, jittered = ideal_and_jittered()
+    output = jittered + 18e-9 + factor * (jittered - ideal)
+    assert measure.jitter_gain(jittered, output) == pytest.approx(gain, rel=1e-9)
+
+
+def test_gain_ignores_a_fixed_even_odd_skew():
+    ideal, jittered = ideal_and_jittered()
+    output = jittered + 18e-9 + 2.0 * (jittered - ideal)
+    output[1::2] += 300e-12
+    assert measure.jitter_gain(jittered, output) == pytest.approx(3.0, rel=1e-9)
+
+
+def test_gain_needs_equal_lists_and_jitter():
+    ideal, jittered = ideal_and_jittered()
+    with pytest.raises(MeasureError):
+        measure.jitter_gain(jittered, jittered[:-1])
+    with pytest.raises(MeasureError):
+        measure.jitter_gain(ideal, ideal + 1e-9)
+
+
+def test_parity_offsets_give_rms_and_skew():
+    starts = np.arange(8) * 50e-9
+    offsets = np.array([5.0, 6.0, 5.1, 6.1, 4.9, 5.9, 5.0, 6.0]) * 1e-9
+    _, rms, skew = measure.parity_offsets(starts, starts + offsets)
+    assert skew == pytest.approx(-1e-9, abs=1e-15)
+    assert rms == pytest.approx(np.sqrt(0.005) * 1e-9, rel=1e-6)
+
+
+def test_pairing_of_input_and_output_edges():
+    inputs = np.array([0.0, 50.0, 100.0, 150.0])
+    outputs = np.array([68.0, 118.0, 169.0])
+    assert list(measure.pair_edges(inputs, outputs, 45.0)) == [1, 2, 3]
+    with pytest.raises(MeasureError):
+        measure.pair_edges(inputs, np.array([68.0, 169.0]), 45.0)
+    with pytest.raises(MeasureError):
+        measure.pair_edges(inputs, np.array([-1.0]), 45.0)
+    with pytest.raises(MeasureError):
+        measure.pair_edges(inputs, np.array([99.0]), 45.0)
+
+
+@pytest.mark.parametrize("bits", [[1, 1, 1, 0], [0, 0, 0, 1], [0, 1, 1, 1], [1, 0, 0, 0]])
+def test_minority_in_both_orders(bits):
+    assert measure.minority(bits) == 1
+
+
+def test_minority_rejects_other_values():
+    with pytest.raises(MeasureError):
+        measure.minority([0, 1, 2])
+
+
+def test_clock_is_reproducible_and_has_its_jitter():
+    first = measure.clock_edges(20261222, 53)
+    again = measure.clock_edges(20261222, 53)
+    assert first.size == 54
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, measure.clock_edges(1, 53))
+    long = np.diff(measure.clock_edges(3, 20000))
+    assert long.mean() == pytest.approx(50e-9, abs=1e-12)
+    assert long.std() == pytest.approx(20e-12, rel=0.03)
+
+
+def test_clock_rejects_bad_arguments():
+    with pytest.raises(MeasureError):
+        measure.clock_edges(1, 0)
+    with pytest.raises(MeasureError):
+        measure.clock_edges(1, 10, sigma=-1.0)
+
+
+def test_clock_pwl_edges_sit_on_the_rises():
+    points = measure.clock_pwl([10e-9, 60e-9], 1.8)
+    times = np.array([p[0] for p in points])
+    volts = np.array([p[1] for p in points])
+    assert measure.crossings(times, volts, 0.9, "rise") == pytest.approx([10e-9, 60e-9], abs=1e-15)
+    assert measure.crossings(times, volts, 0.9, "fall") == pytest.approx([35e-9, 85e-9], abs=1e-15)
+    with pytest.raises(MeasureError):
+        measure.clock_pwl([10e-9, 10.1e-9], 1.8)
+
+
+def test_fraction():
+    assert measure.fraction(20.5) == pytest.approx(0.5)
+    assert measure.fraction(-0.25) == pytest.approx(0.75)
