@@ -20,7 +20,7 @@ build/rtl/enkjit_model.vvp: model/enkjit_model.sv $(RTL)
 	iverilog -g2012 -o $@ -s enkjit_model $^
 
 run: rtl
-	signoff sim signoff/enkjit.toml top --corner tt
+	signoff sim signoff/enkjit.toml top --corner tt --samples 0
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -80,6 +80,11 @@ def read_columns(path, names):
         data = np.loadtxt(handle, ndmin=2)
     if len(header) != data.shape[1]:
         raise SimulationError(f"{path}: {len(header)} names for {data.shape[1]} columns")
+    # a time point is written twice where the run stopped at a breakpoint; keep the later one
+    if "time" in header:
+        time = data[:, header.index("time")]
+        keep = np.append(time[1:] != time[:-1], True)
+        data = data[keep]
     columns = {}
     for name in names:
         if name not in header:

@@ -53,3 +53,9 @@ def test_analog_figure_must_be_printed_once():
         leakage.analog_figure("analog_na = 1\nanalog_na = 2\n")
     with pytest.raises(leakage.LeakageError):
         leakage.analog_figure("analog_na = \n")
+
+
+def test_repeated_time_point_keeps_the_later_value(cases):
+    columns = spice.read_columns(cases / "wrdata_repeated_time.txt", ["time", "v(clk)"])
+    assert list(columns["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(columns["v(clk)"]) == [0.0, 0.9, 1.8]

@@ -1,0 +1,12 @@
+Timing noise on ctrl in the whole-circuit run
+=============================================
+
+The top bench measures ctrl_rms_ps, the rms deviation of the ctrl rise from the clk edge that started it, for each parity.
+In the CI run of the whole circuit it read 8.6 ps at tt, 7.2 ps at slow_cold and 34 ps at fast_hot, against a budget of 4 ps.
+The adc bridges post each edge at the first time point after the crossing, and with a 10 ps step the two bridged edges on the path (clk and the last tick) explain about 4 ps.
+The rest is not traced yet.
+It enters the gain as a false term, so the transistor gain reads 10.2 at slow_cold and 10.4 at fast_hot against 7.1 and 6.0 from the silent model, and it moved from 6.82 to 5.19 at tt when the run changed from trapezoidal to Gear integration.
+
+As a first attempt a low-pass filter (20 kohm of high-resistance poly and a 0.85 pF MOS capacitor on each bias input) was put in front of the counter rings, the chain and the fast ring, to keep the kicks of one block off the sources of another.
+A scratch run of the whole circuit at fast_hot still gave 31 ps, so the shared bias lines are not the main path, and the filter was taken out again.
+The row ctrl_rms stays on the pending list.
