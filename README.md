@@ -36,7 +36,27 @@ Figures at typical (tt, 1.8 V, 27 C). Every analog block is on its schematic wit
 loads; no block is drawn yet, so no figure comes from an extracted layout. The full list over
 corners is in the datasheet (doc/datasheet.rst).
 
-RESULTS_TABLE
+Source of every figure: `signoff run signoff/enkjit.toml` in .ci/run, commit a96102a, on a clean clone. "schematic" means the five analog blocks on
+their schematics in ngspice, with the timing logic co-simulated in Icarus through d_cosim.
+
+| figure | tt | limit | source |
+| --- | --- | --- | --- |
+| jitter gain (top.gain) | 5.19 | at least 3.0, extracted | schematic, bench top |
+| dbug misses in the gain run | 0 cycles | 0 | schematic, bench top |
+| minority bits among valid bits | 20 of 50 | at least 10 | schematic, bench top |
+| wake-up, enable to first bit_valid | 0.73 us | at most 1.5 us | schematic, bench top |
+| active current, analog blocks | 141.5 uA | at most 220 uA | schematic, bench top |
+| power-down current, clk running | 4.5 nA (4.1 transistors, 0.40 logic leakage from Liberty) | at most 100 nA | schematic and Liberty, bench off |
+| bias start-up | 235 ns | at most 500 ns | schematic, bench bias |
+| sampler dead zone | 5 ps (one step) | under 20 ps (project's row) | schematic, bench sampler |
+| model gain | 7.02 (35% from the transistors) | within 15% | model on block runs, bench top |
+| tester code (cstart, cend) | 28, 42, window of 3 codes | | model on block runs, bench top |
+| CPU time of the top bench | 17.8 min | 30 min aim, 60 min allowed | bench top |
+
+At slow_cold and fast_hot the gain reads 10.2 and 10.4, dbug reads 2'b10 on every cycle, and the
+wake-up is 0.73 us. Over five mismatch samples at tt the gain runs from 1.05 to 8.0, and one sample
+misses the window on 25 cycles. The transistor gain carries a timing noise on ctrl (ctrl_rms_ps,
+8.6 ps at tt and 34 ps at fast_hot) that the silent model does not, so the model match is not met.
 
 Rows that are not met or not built yet are listed in signoff/pending, with their reasons, and CI
 prints that list.
@@ -51,7 +71,9 @@ the PATH, together with ngspice with the d_cosim code model and Icarus Verilog, 
 read_slang, and the SKY130 PDK under PDK_ROOT. `signoff run` ends with its verdict. Only SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that all that failed stands on the pending list.
 
-.ci/run installs Python packages into .venv (requirements.txt) and runs `make test`.
+.ci/run installs Python packages into .venv (requirements.txt: numpy and pytest, the packages that the
+project imports so far; scipy comes with the health tests) and runs `make test`. The datasheet plots
+need matplotlib (doc/requirements.txt).
 
 ## Layout of the project
 
