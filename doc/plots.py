@@ -34,12 +34,11 @@ def main(folder):
 
     deviation_in = measure.parity_deviations(measure.periods(clk_in)) * 1e12
     deviation_out = measure.parity_deviations(measure.periods(clk_out)) * 1e12
-    gain = measure.jitter_gain(clk_in, clk_out)
     figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=110)
     axes.plot(deviation_in, deviation_out, "o", markersize=3)
     axes.set_xlabel("clk period deviation (ps)")
     axes.set_ylabel("out period deviation (ps)")
-    axes.set_title(f"tt, 50 cycles, gain {gain:.2f}", fontsize=9)
+    axes.set_title("tt, the 50 measured cycles of the gain run", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(HERE / "gain_tt.png")
