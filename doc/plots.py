@@ -27,10 +27,8 @@ def main(folder):
     out = measure.crossings(time, columns["v(xtop.out)"], half)
     ctrl = measure.crossings(time, columns["v(xtop.ctrl)"], half)
     out = out[out > clk[0]]
-    index = measure.pair_edges(clk, out, top.MAX_LATENCY)
+    clk_in, clk_out = top.measured_edges(clk, out)
     window = top.measured_slice()
-    keep = (index >= window.start) & (index < window.stop)
-    clk_in, clk_out = clk[index[keep]], out[keep]
 
     deviation_in = measure.parity_deviations(measure.periods(clk_in)) * 1e12
     deviation_out = measure.parity_deviations(measure.periods(clk_out)) * 1e12

@@ -111,14 +111,19 @@ def sweep(vvp, timing, edges_path, folder):
     return tester.choose(passing)
 
 
-def model_gain(report, edges):
-    clk = report.clk * 1e-9
-    out = report.out * 1e-9
+def measured_edges(clk, out):
+    """The measured clk rises and the out rise that each of them caused."""
     index = measure.pair_edges(clk, out, MAX_LATENCY)
-    chosen = [k for k in range(len(out)) if measured_slice().start <= index[k] < measured_slice().stop]
-    if len(chosen) != MEASURED_PERIODS + 1:
-        raise model.ModelError(f"model gave {len(chosen)} measured out edges, not {MEASURED_PERIODS + 1}")
-    return measure.jitter_gain(clk[index[chosen]], out[chosen])
+    window = measured_slice()
+    chosen = (index >= window.start) & (index < window.stop)
+    if np.count_nonzero(chosen) != MEASURED_PERIODS + 1:
+        raise measure.MeasureError(f"{np.count_nonzero(chosen)} out rises follow the measured clk "
+                                   f"edges, not {MEASURED_PERIODS + 1}")
+    return clk[index[chosen]], out[chosen]
+
+
+def model_gain(report):
+    return measure.jitter_gain(*measured_edges(report.clk * 1e-9, report.out * 1e-9))
 
 
 def build_logic(cstart, cend, folder):
@@ -190,13 +195,8 @@ def whole_figures(columns, edges, vdd):
     if clk.size != edges.size:
         raise spice.SimulationError(f"{clk.size} clk rises at the pin, {edges.size} were driven")
 
-    index = measure.pair_edges(clk, out[out > clk[0]], MAX_LATENCY)
-    out = out[out > clk[0]]
+    gain = measure.jitter_gain(*measured_edges(clk, out[out > clk[0]]))
     window = measured_slice()
-    chosen = [k for k in range(out.size) if window.start <= index[k] < window.stop]
-    if len(chosen) != MEASURED_PERIODS + 1:
-        raise spice.SimulationError(f"{len(chosen)} out rises follow the measured clk edges")
-    gain = measure.jitter_gain(clk[index[chosen]], out[chosen])
 
     # ctrl of edge n + 1 is started by edge n
     ctrl_start = np.searchsorted(clk, ctrl, side="right") - 2
@@ -255,7 +255,7 @@ def main():
     vvp = model.build(folder / "model")
     window = sweep(vvp, timing, edges_path, folder / "model")
     report = model.run(vvp, timing, edges_path, window.cstart, window.cend, folder / "model")
-    gain_model = model_gain(report, edges)
+    gain_model = model_gain(report)
 
     logic = build_logic(window.cstart, window.cend, folder)
     stop = edges[-1] + 40e-9
