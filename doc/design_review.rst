@@ -79,13 +79,16 @@ and the case stands on the pending list.
      - The whole-circuit run takes 25 to 60 min on one thread.
      - blocks every top row by time-out
      - 3.6 us simulated, minutes = 60, ctrl_rms_ps printed beside the gain.
-     - the CPU time of the top bench is printed as cpu_min at each corner
+     - the top bench prints its CPU time as cpu_min. In the CI run of commit a96102a it was
+       17.8 min at tt, 16.5 min at slow_cold, 19.0 min at fast_hot and 17.7 to 18.4 min for the
+       mismatch samples, one thread each, so no cut was needed
    * - 10
      - CI as a whole misses its 30 min aim.
      - costs margin
      - The whole-circuit runs start together, one thread each. The chain fault is aimed at the
        chain's own row.
-     - CI log time
+     - CI log time: 28 min for the CI run of commit a96102a, with the eight whole-circuit runs
+       started together on 8 cores
    * - 11
      - The model's code cannot see the even and odd skew of a mismatched die.
      - costs margin
