@@ -210,8 +210,8 @@ Notes on the figures:
   with 20 ps rms Gaussian jitter (seed 20261222).
 - minority_bits shows that the sampler follows the ring, not how much entropy a bit holds.
 - The transistor gain carries a timing noise on ctrl (ctrl_rms_ps) that the silent model does
-  not, which is why the two differ and why the gain at slow_cold and fast_hot is well above the
-  model's. This is listed as unmet.
+  not. It accounts for the gain of 10.4 at fast_hot, but not for the 10.2 at slow_cold, where
+  the model gives 7.1. Both the noise and the model match are listed as unmet.
 - active_ua is the mean supply current of the analog blocks over the measured cycles. Logic power
   from the routed netlist is not available yet.
 

@@ -56,7 +56,8 @@ their schematics in ngspice, with the timing logic co-simulated in Icarus throug
 At slow_cold and fast_hot the gain reads 10.2 and 10.4, dbug reads 2'b10 on every cycle, and the
 wake-up is 0.73 us. Over five mismatch samples at tt the gain runs from 1.05 to 8.0, and one sample
 misses the window on 25 cycles. The transistor gain carries a timing noise on ctrl (ctrl_rms_ps,
-8.6 ps at tt and 34 ps at fast_hot) that the silent model does not, so the model match is not met.
+8.6 ps at tt and 34 ps at fast_hot) that the silent model does not. It accounts for the high gain at
+fast_hot but not for the one at slow_cold, and the model match is not met.
 
 Rows that are not met or not built yet are listed in signoff/pending, with their reasons, and CI
 prints that list.
