@@ -1,11 +1,25 @@
-PYTHON ?= python3
-OFF_CSTART = 27
+PYTHON_BASE ?= /usr/bin/python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+OFF_CSTART = 3
+OFF_WIDTH = 16
 RTL = rtl/enkjit_timing.sv rtl/enkjit_count.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUT = build/layout/enkjit_lcchain.gds
 
-.PHONY: all rtl run test unit signoff plots clean
+.PHONY: all rtl layout run test unit signoff plots converge crossings drift clean
 
-all: rtl
+all: rtl layout
+
+# numpy 2.5 needs Python 3.12 or newer
+$(VENV)/done: requirements.txt
+	$(PYTHON_BASE) -c 'import sys; sys.exit(sys.version_info < (3, 12))' || \
+		{ echo "$(PYTHON_BASE) is older than 3.12; set PYTHON_BASE"; exit 1; }
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 rtl: build/rtl/enkjit_off.vvp build/rtl/enkjit_model.vvp
 
@@ -13,23 +27,40 @@ rtl: build/rtl/enkjit_off.vvp build/rtl/enkjit_model.vvp
 build/rtl/enkjit_off.vvp: benches/top/enkjit_cosim.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s enkjit_cosim -Penkjit_cosim.CSTART=$(OFF_CSTART) \
-		-Penkjit_cosim.CEND=$$(($(OFF_CSTART) + 14)) $^
+		-Penkjit_cosim.CEND=$$(($(OFF_CSTART) + $(OFF_WIDTH))) $^
 
 build/rtl/enkjit_model.vvp: model/enkjit_model.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s enkjit_model $^
 
-run: rtl
+layout: $(LAYOUT)
+
+$(LAYOUT): $(wildcard layout/*.py)
+	mkdir -p $(@D)
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/lcchain.py $@
+
+run: $(VENV)/done rtl layout
 	signoff sim signoff/enkjit.toml top --corner tt --samples 0
 
-unit:
+unit: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: $(VENV)/done rtl layout
 	@echo "pending:"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: rtl unit signoff
+test: unit signoff
+
+# the gain again with the other integrator and with a 5 ps maximum step, typical corner
+converge: $(VENV)/done rtl layout
+	signoff sim benches/design.toml top_trap --corner tt --samples 0
+	signoff sim benches/design.toml top_step5 --corner tt --samples 0
+
+# each block's shortest bench at the crossings of the ranges
+crossings: $(VENV)/done rtl
+	signoff sim benches/crossings.toml bias
+	signoff sim benches/crossings.toml sampler
+	signoff sim benches/crossings.toml blocks
 
 # datasheet plots from the top bench's typical run; needs doc/requirements.txt
 plots:

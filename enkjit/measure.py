@@ -148,3 +148,44 @@ def clock_pwl(rise_edges, high, rise_time=100e-12, duty=0.5, period=50e-9):
 
 def fraction(value):
     return value - math.floor(value)
+
+
+def probe_edges(seed, periods_count, period=50e-9, step=0.5e-9, start=0.0):
+    """Rising edges whose periods step by +-step about period, signs from a fixed seed."""
+    if periods_count < 1 or period <= 2 * step or step <= 0:
+        raise MeasureError("probe clock needs positive periods and a step below half the period")
+    generator = np.random.default_rng(seed)
+    signs = generator.choice((-1.0, 1.0), size=periods_count)
+    return start + np.concatenate(([0.0], np.cumsum(period + step * signs)))
+
+
+def history_slopes(clk, events, first):
+    """Least-squares slopes of events[n] - clk[n] on P(n-1) and P(n-2), fitted per parity.
+
+    events[n] is the event started by clk[n]; cycles from index first on are fitted, which
+    must leave two earlier periods. Returns [(slope, standard error)] for P(n-1) and P(n-2)
+    of each parity, four pairs in all.
+    """
+    clk = np.asarray(clk, dtype=float)
+    events = np.asarray(events, dtype=float)
+    if clk.shape != events.shape or clk.ndim != 1:
+        raise MeasureError("clk and event lists differ in length")
+    if first < 2:
+        raise MeasureError("the fit needs two periods before its first cycle")
+    period = np.diff(clk)
+    result = []
+    for parity in (0, 1):
+        index = np.arange(first, clk.size)
+        index = index[(index - first) % 2 == parity]
+        if index.size < 5:
+            raise MeasureError(f"{index.size} cycles of one parity cannot fit three terms")
+        offset = events[index] - clk[index]
+        design = np.column_stack((np.ones(index.size), period[index - 1], period[index - 2]))
+        coefficients, _, rank, _ = np.linalg.lstsq(design, offset, rcond=None)
+        if rank < 3:
+            raise MeasureError("the earlier periods do not vary independently")
+        residual = offset - design @ coefficients
+        variance = residual @ residual / (index.size - 3)
+        errors = np.sqrt(variance * np.diag(np.linalg.inv(design.T @ design)))
+        result += [(coefficients[1], errors[1]), (coefficients[2], errors[2])]
+    return result

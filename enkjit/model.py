@@ -23,6 +23,8 @@ class Timing:
     tick_ns: float
     ctrl_ns: float
     out_ns: float
+    enter_ns: float
+    mode_ns: float
     ring_start_ns: float
     tc_e_ns: float
     tc_o_ns: float
@@ -42,6 +44,7 @@ class Report:
     out: np.ndarray
     ctrl: np.ndarray
     cycles: list      # (time, bit_valid, bit, dbug) at each rise of the logic's clock
+    ticks: int        # whole ticks in one clk period, as the logic measured them
 
 
 def build(folder):
@@ -64,7 +67,7 @@ def write_edges(path, enable_ns, clk_ns):
 
 
 def read_report(path):
-    clk, out, ctrl, cycles = [], [], [], []
+    clk, out, ctrl, cycles, ticks = [], [], [], [], []
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"model wrote no report at {path}")
@@ -77,13 +80,17 @@ def read_report(path):
                 out.append(float(words[1]))
             elif words[0] == "ctrl" and len(words) == 2:
                 ctrl.append(float(words[1]))
+            elif words[0] == "ticks" and len(words) == 2:
+                ticks.append(int(words[1]))
             elif words[0] == "cycle" and len(words) == 5 and len(words[4]) == 2:
                 cycles.append((float(words[1]), int(words[2]), int(words[3]), words[4]))
             else:
                 raise ValueError
         except (ValueError, IndexError):
             raise ModelError(f"{path}:{number}: cannot read {line!r}") from None
-    return Report(np.array(clk), np.array(out), np.array(ctrl), cycles)
+    if len(ticks) > 1:
+        raise ModelError(f"{path}: the logic measured the period {len(ticks)} times")
+    return Report(np.array(clk), np.array(out), np.array(ctrl), cycles, ticks[0] if ticks else 0)
 
 
 def run(vvp, timing, edges, cstart, cend, folder, test_en=1):

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-WIDTH = 14
+WIDTH = 16
 GOOD = "10"
 
 

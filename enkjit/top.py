@@ -4,7 +4,9 @@ Run by signoff as a command bench, once for each corner and sample, from the pro
 Prints every figure as "name = number"; exits non-zero when a run fails.
 """
 
+import argparse
 import os
+import re
 import subprocess
 import sys
 import time
@@ -12,18 +14,20 @@ from pathlib import Path
 
 import numpy as np
 
-from enkjit import measure, model, spice, tester
+from enkjit import blocks, measure, model, spice, tester
 
 ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches/top/whole.sp"
 SEED = 20261222            # the gain run's clock
+PROBE_SEED = 20261223      # the history-probe periods
 PERIOD = 50e-9
 SIGMA = 20e-12
+PROBE_STEP = 0.5e-9
 ENABLE_AT = 100e-9
-WAKE_EDGES = 16            # reset, warm-up and bias start-up
+WAKE_EDGES = 30            # bias start-up, reset, settling and the period measurement
 SPARE_PERIODS = 2
 MEASURED_PERIODS = 50
-COSIM_DELAY = 0.3e-9       # d_cosim output delay, about a kit flop's clock to q
-STAGES = 6
+PROBE_PERIODS = 20
 MAX_LATENCY = 45e-9
 
 
@@ -36,64 +40,14 @@ def corner():
     return vdd, folder
 
 
-def block_deck(name, vdd):
-    body = (ROOT / "benches/top" / f"{name}.cir").read_text()
-    lines = [f"enkjit {name} block run", *spice.header_lines(), f".param vdd={vdd}", body, ".end", ""]
-    return "\n".join(lines)
-
-
-def block_runs(vdd, folder):
-    chain = spice.run(block_deck("chain", vdd), folder / "chain", "chain",
-                      expect=["clk_in_s", "chain_in_s", "chain_out_s", "out_s", "core_fast_s",
-                              "ctrl_first_s", "core_first_s", "ctrl_second_s", "core_second_s"])
-    ring = spice.run(block_deck("ring", vdd), folder / "ring", "ring",
-                     expect=["ring_start_s", "ring_start_first_s", "tc_s"])
-    fast = spice.run(block_deck("fastring", vdd), folder / "fastring", "fastring",
-                     expect=["ring_period_s"])
-    return chain, ring, fast
-
-
-def chain_timing(chain, ring):
-    """Model delays from the block runs.
-
-    The chain's x is taken from the slope of its latency against the ctrl time in mid-flight,
-    which is what the gain sees, and the ctrl delay inside the chain from where that line
-    meets the stage model.
-    """
-    slope = (chain["core_first_s"] - chain["core_second_s"]) / (chain["ctrl_second_s"] - chain["ctrl_first_s"])
-    x = 1.0 + slope
-    if not 1.0 < x < 50.0:
-        raise spice.SimulationError(f"chain x of {x:.3f} from the mid-flight runs is not physical")
-    mu_bf = chain["core_fast_s"] / STAGES
-    mu_bs = x * mu_bf
-    switch = (STAGES * mu_bs - chain["core_first_s"]) / (x - 1.0)
-    ctrl_delay = switch - chain["ctrl_first_s"]
-    ns = 1e9
-    timing = model.Timing(
-        clk_in_ns=chain["clk_in_s"] * ns,
-        run_ns=COSIM_DELAY * ns,
-        tick_ns=0.001,
-        ctrl_ns=max((COSIM_DELAY + ctrl_delay) * ns, 0.001),
-        out_ns=chain["out_s"] * ns,
-        ring_start_ns=ring["ring_start_s"] * ns,
-        tc_e_ns=ring["tc_s"] * ns,
-        tc_o_ns=ring["tc_s"] * ns,
-        chain_in_ns=chain["chain_in_s"] * ns,
-        chain_out_ns=chain["chain_out_s"] * ns,
-        mu_bf_ns=mu_bf * ns,
-        mu_bs_ns=mu_bs * ns,
-        stages=STAGES,
-    )
-    return timing, x
-
-
 def clock():
-    """Enable time and clk rises: plain periods to wake, then the seeded jittered periods."""
+    """clk rises: plain periods to wake, the seeded jittered periods, then the probe periods."""
     first = ENABLE_AT + 25e-9
     wake = first + PERIOD * np.arange(WAKE_EDGES)
     jittered = measure.clock_edges(SEED, SPARE_PERIODS + MEASURED_PERIODS + 1, PERIOD, SIGMA,
                                    start=wake[-1] + PERIOD)
-    return np.concatenate((wake, jittered))
+    probe = measure.probe_edges(PROBE_SEED, PROBE_PERIODS, PERIOD, PROBE_STEP, start=jittered[-1])
+    return np.concatenate((wake, jittered, probe[1:]))
 
 
 def measured_slice():
@@ -101,12 +55,18 @@ def measured_slice():
     return slice(start, start + MEASURED_PERIODS + 1)
 
 
+def probe_slice():
+    start = measured_slice().stop
+    return slice(start, start + PROBE_PERIODS + 1)
+
+
 def sweep(vvp, timing, edges_path, folder):
     reads = MEASURED_PERIODS + 1
     passing = []
-    for cstart in range(5, 128 - tester.WIDTH):
+    for cstart in range(0, 128 - tester.WIDTH):
         report = model.run(vvp, timing, edges_path, cstart, cstart + tester.WIDTH, folder)
-        if tester.cycle_passes([cycle[3] for cycle in report.cycles], reads):
+        dbug = [cycle[3] for cycle in report.cycles]
+        if tester.cycle_passes(dbug[:measured_slice().stop + 1], reads):
             passing.append(cstart)
     return tester.choose(passing)
 
@@ -138,49 +98,55 @@ def build_logic(cstart, cend, folder):
     return target
 
 
-NODES = ["clk", "enable", "xtop.ctrl", "xtop.out", "bit", "bit_valid", "dbug1", "dbug0", "unknown"]
+NODES = ["clk", "enable", "xtop.ctrl", "xtop.mode", "xtop.enter", "xtop.out", "bit", "bit_valid",
+         "dbug1", "dbug0", "unknown"]
 
 
-def whole_deck(vdd, vvp, edges, stop):
+def whole_deck(vdd, method=None, max_step=None):
+    """The plain deck with the models and supply filled in, and optionally another integrator."""
+    title, body = DECK.read_text().split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+    if method:
+        body, count = re.subn(r"(?m)^\.options method=\w+$", f".options method={method}", body)
+        if count != 1:
+            raise spice.SimulationError("the deck has no single .options method line")
+    if max_step:
+        body, count = re.subn(r"(?m)^(tran \S+ \S+ \S+) \S+$", rf"\1 {max_step}", body)
+        if count != 1:
+            raise spice.SimulationError("the deck has no single tran line with a maximum step")
+    return "\n".join([title, *spice.header_lines(), f".param vdd={vdd}", body])
+
+
+def write_clock(path, edges, vdd):
     points = measure.clock_pwl(edges, vdd)
-    clk_pwl = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
-    enable_pwl = f"0 0 {ENABLE_AT - 50e-12:.6e} 0 {ENABLE_AT + 50e-12:.6e} {vdd}"
-    saved = " ".join(f"v({node})" for node in NODES) + " i(vdd)"
-    lines = [
-        "enkjit whole circuit from enable low, seeded 20 ps clock",
-        *spice.header_lines(),
-        f".param vdd={vdd}",
-        f".include {ROOT / 'top/enkjit_top.spice'}",
-        f'.model enkjit_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=300p',
-        # trapezoidal integration stopped with a time step too small at fast_hot
-        ".options method=gear",
-        "vdd vdd 0 {vdd}",
-        "vlogic vdd_logic 0 {vdd}",
-        "vbench vdd_bench 0 {vdd}",
-        f"venable enable_in 0 pwl({enable_pwl})",
-        "xenable enable_in 0 0 vdd_bench vdd_bench enable sky130_fd_sc_hd__buf_4",
-        f"vclk clk_in 0 pwl({clk_pwl})",
-        "xclk clk_in 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_4",
-        "xtop vdd vdd_logic 0 enable clk bit bit_valid dbug1 dbug0 unknown enkjit_top",
-        "cbit bit 0 5f",
-        "cvalid bit_valid 0 5f",
-        "cdbug1 dbug1 0 5f",
-        "cdbug0 dbug0 0 5f",
-        ".control",
-        f"save {saved}",
-        f"tran 5p {stop:.6e} 0 10p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata whole.txt {saved}",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    pairs = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    path.write_text(f"vclk clk_in 0 pwl({pairs})\n")
 
 
 def sample_levels(time, value, instants, vdd):
     return (np.interp(instants, time, value) > vdd / 2).astype(int)
+
+
+def fall_margins(clk, enter, out, mode_rise, mode_fall, window):
+    """Least margins of the mode's fall after the edge leaves and before the next edge enters."""
+    def following(events, instant):
+        index = np.searchsorted(events, instant)
+        if index == events.size:
+            raise measure.MeasureError(f"no edge follows {instant * 1e9:.3f} ns")
+        return events[index]
+
+    after, before = [], []
+    for n in range(window.start, window.stop - 1):
+        entered = following(enter, clk[n])
+        left = following(out, entered)
+        next_entered = following(enter, clk[n + 1])
+        index = np.searchsorted(mode_rise, left) - 1
+        if index < 0:
+            raise measure.MeasureError(f"the mode never rose before {left * 1e9:.3f} ns")
+        fell = following(mode_fall, mode_rise[index])
+        after.append(fell - left)
+        before.append(next_entered - fell)
+    return min(after), min(before)
 
 
 def whole_figures(columns, edges, vdd):
@@ -191,17 +157,29 @@ def whole_figures(columns, edges, vdd):
 
     clk = measure.crossings(time, columns["v(clk)"], half, "rise")
     out = measure.crossings(time, columns["v(xtop.out)"], half, "rise")
-    ctrl = measure.crossings(time, columns["v(xtop.ctrl)"], half, "rise")
+    enter = measure.crossings(time, columns["v(xtop.enter)"], half, "rise")
+    mode_rise = measure.crossings(time, columns["v(xtop.mode)"], half, "rise")
+    mode_fall = measure.crossings(time, columns["v(xtop.mode)"], half, "fall")
     if clk.size != edges.size:
         raise spice.SimulationError(f"{clk.size} clk rises at the pin, {edges.size} were driven")
 
     gain = measure.jitter_gain(*measured_edges(clk, out[out > clk[0]]))
     window = measured_slice()
+    probe = probe_slice()
 
-    # ctrl of edge n + 1 is started by edge n
-    ctrl_start = np.searchsorted(clk, ctrl, side="right") - 2
-    keep = (ctrl_start >= window.start) & (ctrl_start < window.stop - 1)
-    _, ctrl_rms, skew = measure.parity_offsets(clk[ctrl_start[keep]], ctrl[keep])
+    # the mode rise that clk edge n started comes after edge n + 1
+    started = np.searchsorted(clk, mode_rise, side="right") - 2
+    keep = (started >= window.start) & (started < window.stop - 1)
+    _, ctrl_rms, skew = measure.parity_offsets(clk[started[keep]], mode_rise[keep])
+
+    in_probe = (started >= probe.start - 2) & (started < probe.stop - 1)
+    if np.any(np.diff(started[in_probe]) != 1):
+        raise measure.MeasureError("a history-probe cycle has no mode rise of its own")
+    first = np.count_nonzero(in_probe & (started < probe.start))
+    slopes = measure.history_slopes(clk[started[in_probe]], mode_rise[in_probe], first)
+    worst = max(range(len(slopes)), key=lambda k: abs(slopes[k][0]))
+
+    after, before = fall_margins(clk, enter, out, mode_rise, mode_fall, window)
 
     # registered outputs read 25 ns after the clk rise that follows each measured edge
     reads = clk[window.start + 1:window.stop] + 25e-9
@@ -230,6 +208,10 @@ def whole_figures(columns, edges, vdd):
         "active_ua": current * 1e6,
         "ctrl_rms_ps": ctrl_rms * 1e12,
         "parity_skew_ps": skew * 1e12,
+        "ctrl_history": abs(slopes[worst][0]),
+        "ctrl_history_se": slopes[worst][1],
+        "fall_after_exit_ns": after * 1e9,
+        "fall_before_entry_ns": before * 1e9,
     }
 
     # with no bit_valid at all the wake-up has no value, and signoff reports the row unmeasured
@@ -240,13 +222,21 @@ def whole_figures(columns, edges, vdd):
     return figures
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="enkjit top bench")
+    parser.add_argument("--method", choices=["gear", "trap"], help="integration method of the whole run")
+    parser.add_argument("--max-step", help="maximum time step of the whole run, such as 5p")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
     vdd, folder = corner()
     folder.mkdir(parents=True, exist_ok=True)
     begun = time.process_time()
 
-    chain, ring, fast = block_runs(vdd, folder)
-    timing, x = chain_timing(chain, ring)
+    chain, ring, fast = blocks.run_all(vdd, folder)
+    timing, x = blocks.chain_timing(chain, ring)
     ring_period = fast["ring_period_s"]
 
     edges = clock()
@@ -257,10 +247,11 @@ def main():
     report = model.run(vvp, timing, edges_path, window.cstart, window.cend, folder / "model")
     gain_model = model_gain(report)
 
-    logic = build_logic(window.cstart, window.cend, folder)
-    stop = edges[-1] + 40e-9
     whole = folder / "whole"
-    spice.run(whole_deck(vdd, logic, edges, stop), whole, "whole")
+    whole.mkdir(parents=True, exist_ok=True)
+    build_logic(window.cstart, window.cend, whole)
+    write_clock(whole / "clock.sp", edges, vdd)
+    spice.run(whole_deck(vdd, options.method, options.max_step), whole, "whole")
     columns = spice.read_columns(whole / "whole.txt", ["time", *[f"v({n})" for n in NODES], "i(vdd)"])
     figures = whole_figures(columns, edges, vdd)
 
@@ -268,8 +259,12 @@ def main():
         "model_gain": gain_model,
         "model_error_pct": 100.0 * abs(gain_model - figures["gain"]) / figures["gain"],
         "x": x,
+        "lf_ns": chain["core_fast_s"] * 1e9,
         "tc_ns": ring["tc_s"] * 1e9,
+        "lf_over_tc": chain["core_fast_s"] / ring["tc_s"],
+        "ticks": report.ticks,
         "ring_fraction": measure.fraction(PERIOD / ring_period),
+        "ring_mhz": 1e-6 / ring_period,
         "cstart": window.cstart,
         "cend": window.cend,
         "window_codes": len(window.codes),

@@ -4,7 +4,7 @@
 // corner and is given as a plusarg (ns)
 module enkjit_model;
 
-    real clk_in_ns, run_ns, tick_ns, ctrl_ns, out_ns;
+    real clk_in_ns, run_ns, tick_ns, ctrl_ns, out_ns, enter_ns, mode_ns;
     real ring_start_ns, tc_e_ns, tc_o_ns;
     real chain_in_ns, chain_out_ns, mu_bf_ns, mu_bs_ns;
     integer stages, cstart, cend, test_en, warmup_ns, cycles;
@@ -13,7 +13,7 @@ module enkjit_model;
 
     // pins and nets
     reg  enable, clk;
-    wire clk_logic, out_logic, tick_e_logic, tick_o_logic;
+    wire clk_logic, out_logic, enter_logic, mode_logic, tick_e_logic, tick_o_logic;
     wire run_e, run_o, ctrl, bit_out, bit_valid;
     wire [1:0] dbug;
     reg  tick_e, tick_o;
@@ -26,10 +26,12 @@ module enkjit_model;
     assign #(tick_ns) tick_e_logic = tick_e;
     assign #(tick_ns) tick_o_logic = tick_o;
     assign #(ctrl_ns) ctrl_chain = ctrl;
+    assign #(mode_ns) mode_logic = ctrl;
 
     enkjit_timing timing (
-        .clk(clk_logic), .enable(enable), .out(out_logic),
-        .tick_e(tick_e_logic), .tick_o(tick_o_logic), .raw(1'b0), .test_en(test_en[0]),
+        .clk(clk_logic), .enable(enable), .enter(enter_logic), .out(out_logic),
+        .mode_enter(mode_logic), .mode_exit(mode_logic), .tick_e(tick_e_logic),
+        .tick_o(tick_o_logic), .raw(1'b0), .test_en(test_en[0]),
         .cstart(cstart[6:0]), .cend(cend[6:0]),
         .run_e(run_e), .run_o(run_o), .ctrl(ctrl), .bit_out(bit_out),
         .bit_valid(bit_valid), .dbug(dbug)
@@ -70,6 +72,7 @@ module enkjit_model;
     reg  chain_in, last_in, slow, chain_exit, chain_out;
 
     always @(clk) chain_in <= #(chain_in_ns) clk & enable;
+    assign #(enter_ns) enter_logic = chain_in;
 
     initial begin
         head = 0;
@@ -123,6 +126,8 @@ module enkjit_model;
         if (enable) $fdisplay(report_file, "clk %0.6f", $realtime);
     always @(posedge chain_out) $fdisplay(report_file, "out %0.6f", $realtime);
     always @(posedge ctrl_chain) $fdisplay(report_file, "ctrl %0.6f", $realtime);
+    always @(posedge timing.operate)
+        $fdisplay(report_file, "ticks %0d", timing.target_start - cstart[7:0]);
     always @(posedge clk_logic)
         #0.01 $fdisplay(report_file, "cycle %0.6f %0d %0d %0d%0d", $realtime,
                         bit_valid, bit_out, dbug[1], dbug[0]);
@@ -144,6 +149,8 @@ module enkjit_model;
         tick_ns        = real_arg("tick_ns=%f");
         ctrl_ns        = real_arg("ctrl_ns=%f");
         out_ns         = real_arg("out_ns=%f");
+        enter_ns       = real_arg("enter_ns=%f");
+        mode_ns        = real_arg("mode_ns=%f");
         ring_start_ns  = real_arg("ring_start_ns=%f");
         tc_e_ns        = real_arg("tc_e_ns=%f");
         tc_o_ns        = real_arg("tc_o_ns=%f");

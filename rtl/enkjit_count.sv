@@ -1,29 +1,40 @@
 `timescale 1ns/1fs
 
-// ctrl rises at tick number cstart and run falls at tick number cend, counted from
-// the rise of run; codes below 5 never fire, because the high count is read half a
-// prescaler cycle late
+// One counter path on its own ring. In operation the rise of ctrl is this path's tick
+// target_start, which also drops run, and the fall of the other path's ctrl is this path's
+// tick target_end. Targets below 5 never fire, because the high count is read half a
+// prescaler cycle late.
 module enkjit_count (
     input  logic       tick,
     input  logic       rst_n,
     input  logic       request,
-    input  logic [6:0] cstart,
-    input  logic [6:0] cend,
+    input  logic       operate,
+    input  logic       measure,
+    input  logic       keep,
+    input  logic [7:0] target_start,
+    input  logic [7:0] target_end,
+    input  logic       ctrl_other,
     output logic       run,
-    output logic       ctrl
+    output logic [7:0] count,
+    output logic       rise,
+    output logic       fall_other
 );
 
     localparam int FIRST_CODE = 5;
 
     logic acknowledge;
-    assign run = request ^ acknowledge;
+    assign run = operate ? request ^ acknowledge : measure;
+
+    // the count survives the end of a measurement until it has been read
+    logic clear_n;
+    assign clear_n = run | keep;
 
     // johnson prescaler, eight states per cycle
     logic [3:0] phase;
 
-    always_ff @(posedge tick or negedge run)
-        if (!run) phase <= 4'b0000;
-        else      phase <= {phase[2:0], ~phase[3]};
+    always_ff @(posedge tick or negedge clear_n)
+        if (!clear_n) phase <= 4'b0000;
+        else          phase <= {phase[2:0], ~phase[3]};
 
     function automatic logic phase_is(input logic [3:0] j, input logic [2:0] state);
         case (state)
@@ -38,46 +49,68 @@ module enkjit_count (
         endcase
     endfunction
 
+    function automatic logic [2:0] phase_index(input logic [3:0] j);
+        case (j)
+            4'b0001: return 3'd1;
+            4'b0011: return 3'd2;
+            4'b0111: return 3'd3;
+            4'b1111: return 3'd4;
+            4'b1110: return 3'd5;
+            4'b1100: return 3'd6;
+            4'b1000: return 3'd7;
+            default: return 3'd0;
+        endcase
+    endfunction
+
     // high count, advanced as the prescaler wraps
-    logic [3:0] high;
+    logic [4:0] high;
 
-    always_ff @(negedge phase[3] or negedge run)
-        if (!run) high <= 4'd0;
-        else      high <= high + 4'd1;
+    always_ff @(negedge phase[3] or negedge clear_n)
+        if (!clear_n) high <= 5'd0;
+        else          high <= high + 5'd1;
 
-    // targets from the static codes
-    logic [6:0] start_from, end_from;
+    // read only once the ring has stopped
+    assign count = {high, phase_index(phase)};
+
+    // targets
+    logic [7:0] start_from, end_from;
     logic       start_valid, end_valid;
 
-    assign start_valid = cstart >= 7'(FIRST_CODE);
-    assign end_valid   = cend   >= 7'(FIRST_CODE);
-    assign start_from  = cstart - 7'(FIRST_CODE);
-    assign end_from    = cend   - 7'(FIRST_CODE);
+    assign start_valid = operate & (target_start >= 8'(FIRST_CODE));
+    assign end_valid   = operate & (target_end   >= 8'(FIRST_CODE));
+    assign start_from  = target_start - 8'(FIRST_CODE);
+    assign end_from    = target_end   - 8'(FIRST_CODE);
 
     // high count compared half a prescaler cycle after it moved
     logic start_armed, end_armed;
 
-    always_ff @(posedge phase[3] or negedge run)
-        if (!run) begin
+    always_ff @(posedge phase[3] or negedge clear_n)
+        if (!clear_n) begin
             start_armed <= 1'b0;
             end_armed   <= 1'b0;
         end else begin
-            start_armed <= start_valid & (high == start_from[6:3]);
-            end_armed   <= end_valid   & (high == end_from[6:3]);
+            start_armed <= start_valid & (high == start_from[7:3]);
+            end_armed   <= end_valid   & (high == end_from[7:3]);
         end
 
     // final phase select at the tick rate
     logic start_hit, end_hit;
 
-    assign start_hit = start_armed & phase_is(phase, 3'(cstart - 7'd1));
-    assign end_hit   = end_armed   & phase_is(phase, 3'(cend - 7'd1));
-
-    always_ff @(posedge tick or negedge run)
-        if (!run)           ctrl <= 1'b0;
-        else if (start_hit) ctrl <= 1'b1;
+    assign start_hit = start_armed & phase_is(phase, 3'(target_start - 8'd1));
+    assign end_hit   = end_armed   & phase_is(phase, 3'(target_end - 8'd1));
 
     always_ff @(posedge tick or negedge rst_n)
-        if (!rst_n)       acknowledge <= 1'b0;
-        else if (end_hit) acknowledge <= ~acknowledge;
+        if (!rst_n) begin
+            acknowledge <= 1'b0;
+            rise        <= 1'b0;
+        end else if (start_hit) begin
+            acknowledge <= ~acknowledge;
+            rise        <= ~rise;
+        end
+
+    // ctrl_other was raised about 40 ns earlier on the other ring and is steady here
+    always_ff @(posedge tick or negedge rst_n)
+        if (!rst_n)                      fall_other <= 1'b0;
+        else if (end_hit && ctrl_other)  fall_other <= ~fall_other;
 
 endmodule

@@ -1,11 +1,15 @@
 `timescale 1ns/1fs
 
 module enkjit_timing #(
-    parameter int WARMUP = 12
+    parameter int SETTLE  = 10,
+    parameter int PERIODS = 4
 ) (
     input  logic       clk,
     input  logic       enable,
+    input  logic       enter,
     input  logic       out,
+    input  logic       mode_enter,
+    input  logic       mode_exit,
     input  logic       tick_e,
     input  logic       tick_o,
     input  logic       raw,
@@ -20,6 +24,8 @@ module enkjit_timing #(
     output logic [1:0] dbug
 );
 
+    localparam int SHIFT = $clog2(2 * PERIODS);
+
     // reset synchroniser on the gated clock
     logic [1:0] sync;
     logic       rst_n;
@@ -30,6 +36,66 @@ module enkjit_timing #(
 
     assign rst_n = sync[1];
 
+    // period measurement: both rings run for PERIODS clk periods, and the sum of their
+    // counts is taken until two sums in a row agree within one tick
+    typedef enum logic [1:0] {SETTLING, MEASURING, READING, OPERATING} state_t;
+
+    state_t     state;
+    logic [4:0] settle;
+    logic [2:0] periods;
+    logic       measure, keep, have_sum, operate;
+    logic [8:0] sum, last_sum;
+    logic [7:0] count_e, count_o, target_start;
+
+    assign operate = (state == OPERATING);
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
+            keep <= 1'b0;
+            sum  <= 9'd0;
+        end else begin
+            keep <= (state == MEASURING);
+            if (state == READING) sum <= 9'(count_e) + 9'(count_o);
+        end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state        <= SETTLING;
+            settle       <= 5'd0;
+            periods      <= 3'd0;
+            measure      <= 1'b0;
+            have_sum     <= 1'b0;
+            last_sum     <= 9'd0;
+            target_start <= 8'd0;
+        end else
+            case (state)
+                SETTLING:
+                    if (settle == 5'(SETTLE - 1)) begin
+                        state   <= MEASURING;
+                        measure <= 1'b1;
+                        periods <= 3'd0;
+                    end else
+                        settle <= settle + 5'd1;
+                MEASURING:
+                    if (periods == 3'(PERIODS - 1)) begin
+                        state   <= READING;
+                        measure <= 1'b0;
+                    end else
+                        periods <= periods + 3'd1;
+                READING:
+                    if (have_sum && (sum <= last_sum + 9'd1) && (last_sum <= sum + 9'd1)) begin
+                        state        <= OPERATING;
+                        target_start <= 8'(sum >> SHIFT) + 8'(cstart);
+                    end else begin
+                        state    <= MEASURING;
+                        measure  <= 1'b1;
+                        periods  <= 3'd0;
+                        have_sum <= 1'b1;
+                        last_sum <= sum;
+                    end
+                default: ;
+            endcase
+
     // parity and the start request of each path
     logic parity, request_e, request_o;
 
@@ -38,64 +104,76 @@ module enkjit_timing #(
             parity    <= 1'b0;
             request_e <= 1'b0;
             request_o <= 1'b0;
-        end else begin
+        end else if (operate) begin
             parity <= ~parity;
             if (parity) request_o <= ~request_o;
             else        request_e <= ~request_e;
         end
 
-    // counter paths
-    logic ctrl_e, ctrl_o;
+    // counter paths; each ctrl rises on its own ring and falls on the other
+    logic rise_e, rise_o, fall_e, fall_o, ctrl_e, ctrl_o;
+
+    assign ctrl_e = rise_e ^ fall_e;
+    assign ctrl_o = rise_o ^ fall_o;
+    assign ctrl   = ctrl_e | ctrl_o;
 
     enkjit_count path_e (
-        .tick(tick_e), .rst_n(rst_n), .request(request_e),
-        .cstart(cstart), .cend(cend), .run(run_e), .ctrl(ctrl_e)
+        .tick(tick_e), .rst_n(rst_n), .request(request_e), .operate(operate),
+        .measure(measure), .keep(keep), .target_start(target_start), .target_end(8'(cend)),
+        .ctrl_other(ctrl_o), .run(run_e), .count(count_e), .rise(rise_e), .fall_other(fall_o)
     );
 
     enkjit_count path_o (
-        .tick(tick_o), .rst_n(rst_n), .request(request_o),
-        .cstart(cstart), .cend(cend), .run(run_o), .ctrl(ctrl_o)
+        .tick(tick_o), .rst_n(rst_n), .request(request_o), .operate(operate),
+        .measure(measure), .keep(keep), .target_start(target_start), .target_end(8'(cend)),
+        .ctrl_other(ctrl_e), .run(run_o), .count(count_o), .rise(rise_o), .fall_other(fall_e)
     );
 
-    assign ctrl = ctrl_e | ctrl_o;
+    // chain mode as the edge enters the first stage and as it leaves the last
+    logic mode_at_enter, mode_at_exit, out_toggle, out_toggle_seen;
 
-    // capture at the chain output
-    logic ctrl_at_out, out_toggle, out_toggle_seen;
+    always_ff @(posedge enter or negedge rst_n)
+        if (!rst_n) mode_at_enter <= 1'b0;
+        else        mode_at_enter <= mode_enter;
 
     always_ff @(posedge out or negedge rst_n)
         if (!rst_n) begin
-            ctrl_at_out <= 1'b0;
-            out_toggle  <= 1'b0;
+            mode_at_exit <= 1'b0;
+            out_toggle   <= 1'b0;
         end else begin
-            ctrl_at_out <= ctrl;
-            out_toggle  <= ~out_toggle;
+            mode_at_exit <= mode_exit;
+            out_toggle   <= ~out_toggle;
         end
 
+    // The entry capture follows the clk rise by the chain's input delay only, so it is moved
+    // to the clk fall before the rise registers it.
+    logic entered;
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) entered <= 1'b0;
+        else        entered <= mode_at_enter;
+
     // an out edge must have arrived in this cycle for dbug[1] to count
-    logic out_fresh;
+    logic out_fresh, good, warm;
+    logic [1:0] operated;
+
     assign out_fresh = out_toggle ^ out_toggle_seen;
-
-    // warm-up count, then bit, bit_valid and dbug on the clock
-    logic [3:0] warm;
-    logic       warm_done;
-    logic       good;
-
-    assign warm_done = (warm == 4'(WARMUP));
-    assign good      = out_fresh & ctrl_at_out & ~ctrl;
+    assign good      = out_fresh & mode_at_exit & ~entered;
+    assign warm      = operated[1];
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            warm            <= 4'd0;
+            operated        <= 2'b00;
             out_toggle_seen <= 1'b0;
             bit_out         <= 1'b0;
             bit_valid       <= 1'b0;
             dbug            <= 2'b00;
         end else begin
-            if (!warm_done) warm <= warm + 4'd1;
+            operated        <= {operated[0], operate};
             out_toggle_seen <= out_toggle;
             bit_out         <= raw;
-            bit_valid       <= warm_done & good;
-            dbug            <= test_en ? {out_fresh & ctrl_at_out, ctrl} : 2'b00;
+            bit_valid       <= warm & good;
+            dbug            <= test_en ? {out_fresh & mode_at_exit, entered} : 2'b00;
         end
 
 endmodule

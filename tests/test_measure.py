@@ -146,3 +146,49 @@ def test_clock_pwl_edges_sit_on_the_rises():
 def test_fraction():
     assert measure.fraction(20.5) == pytest.approx(0.5)
     assert measure.fraction(-0.25) == pytest.approx(0.75)
+
+
+def test_probe_clock_steps_and_repeats():
+    edges = measure.probe_edges(5, 40, start=1e-6)
+    steps = np.diff(edges)
+    assert edges[0] == 1e-6
+    assert set(np.round(steps * 1e10).astype(int)) == {495, 505}
+    assert np.array_equal(edges, measure.probe_edges(5, 40, start=1e-6))
+    with pytest.raises(MeasureError):
+        measure.probe_edges(5, 0)
+
+
+@pytest.mark.parametrize("first_slope, second_slope", [(0.3, -0.1), (-0.1, 0.3), (0.0, 0.0)])
+def test_history_slopes_known_answer(first_slope, second_slope):
+    clk = measure.probe_edges(11, 30)
+    period = np.diff(clk)
+    events = clk + 52e-9
+    events[2:] += first_slope * period[1:] + second_slope * period[:-1]
+    slopes = measure.history_slopes(clk, events, 2)
+    for parity in (0, 1):
+        assert slopes[2 * parity][0] == pytest.approx(first_slope, abs=1e-9)
+        assert slopes[2 * parity + 1][0] == pytest.approx(second_slope, abs=1e-9)
+        assert slopes[2 * parity][1] < 1e-6
+
+
+def test_history_slopes_per_parity_and_with_noise():
+    clk = measure.probe_edges(12, 41)
+    period = np.diff(clk)
+    events = clk.copy()
+    events[2:] += 0.05 * period[1:]
+    events[3::2] += 0.2 * period[2::2]
+    events += np.random.default_rng(1).normal(0, 4e-12, events.size)
+    slopes = measure.history_slopes(clk, events, 2)
+    assert slopes[0][0] == pytest.approx(0.05, abs=0.02)
+    assert slopes[2][0] == pytest.approx(0.25, abs=0.02)
+    assert 0.0005 < slopes[0][1] < 0.02
+
+
+def test_history_slopes_need_cycles_and_variation():
+    clk = 50e-9 * np.arange(30)
+    with pytest.raises(MeasureError):
+        measure.history_slopes(clk, clk + 1e-9, 2)
+    with pytest.raises(MeasureError):
+        measure.history_slopes(clk[:8], clk[:8], 2)
+    with pytest.raises(MeasureError):
+        measure.history_slopes(clk, clk[:-1], 2)

@@ -3,13 +3,16 @@
 // d_cosim face of the timing RTL: scalar ports, static codes as parameters, and a
 // flag that rises if any bridged input is ever unknown
 module enkjit_cosim #(
-    parameter int CSTART  = 26,
-    parameter int CEND    = 40,
+    parameter int CSTART  = 3,
+    parameter int CEND    = 19,
     parameter int TEST_EN = 1
 ) (
     input  logic clk,
     input  logic enable,
+    input  logic enter,
     input  logic out,
+    input  logic mode_enter,
+    input  logic mode_exit,
     input  logic tick_e,
     input  logic tick_o,
     input  logic raw,
@@ -35,8 +38,9 @@ module enkjit_cosim #(
     always @(enable) enable_logic = enable;
 
     enkjit_timing timing (
-        .clk(clk), .enable(enable_logic), .out(out), .tick_e(tick_e), .tick_o(tick_o), .raw(raw),
-        .test_en(TEST_EN[0]), .cstart(7'(CSTART)), .cend(7'(CEND)),
+        .clk(clk), .enable(enable_logic), .enter(enter), .out(out),
+        .mode_enter(mode_enter), .mode_exit(mode_exit), .tick_e(tick_e), .tick_o(tick_o),
+        .raw(raw), .test_en(TEST_EN[0]), .cstart(7'(CSTART)), .cend(7'(CEND)),
         .run_e(run_e), .run_o(run_o), .ctrl(ctrl), .bit_out(bit_out),
         .bit_valid(bit_valid), .dbug(dbug)
     );
@@ -45,7 +49,8 @@ module enkjit_cosim #(
     assign dbug0 = dbug[0];
 
     initial unknown = 1'b0;
-    always @(clk, enable, out, tick_e, tick_o, raw)
-        if ($isunknown({clk, enable, out, tick_e, tick_o, raw})) unknown = 1'b1;
+    always @(clk, enable, enter, out, mode_enter, mode_exit, tick_e, tick_o, raw)
+        if ($isunknown({clk, enable, enter, out, mode_enter, mode_exit, tick_e, tick_o, raw}))
+            unknown = 1'b1;
 
 endmodule

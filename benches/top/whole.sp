@@ -1,0 +1,34 @@
+enkjit whole circuit from enable low, seeded 20 ps clock and history-probe cycles
+
+* the top bench writes clock.sp (the clk source) and builds enkjit_cosim.vvp with the code
+.include $ROOT/top/enkjit_top.spice
+.include clock.sp
+.model enkjit_logic d_cosim simulation="ivlng" sim_args=["enkjit_cosim.vvp"] delay=300p
+
+* trapezoidal integration stopped with a time step too small at fast_hot
+.options method=gear
+
+vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+venable enable_in 0 pwl(0 0 99.95n 0 100.05n {vdd})
+xenable enable_in 0 0 vdd_bench vdd_bench enable sky130_fd_sc_hd__buf_4
+xclk clk_in 0 0 vdd_bench vdd_bench clk sky130_fd_sc_hd__buf_4
+
+xtop vdd vdd_logic 0 enable clk bit bit_valid dbug1 dbug0 unknown enkjit_top
+cbit bit 0 5f
+cvalid bit_valid 0 5f
+cdbug1 dbug1 0 5f
+cdbug0 dbug0 0 5f
+
+.control
+save v(clk) v(enable) v(xtop.ctrl) v(xtop.mode) v(xtop.enter) v(xtop.out) v(bit) v(bit_valid)
++ v(dbug1) v(dbug0) v(unknown) i(vdd)
+tran 5p 5.3u 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata whole.txt v(clk) v(enable) v(xtop.ctrl) v(xtop.mode) v(xtop.enter) v(xtop.out) v(bit)
++ v(bit_valid) v(dbug1) v(dbug0) v(unknown) i(vdd)
+.endc
+.end

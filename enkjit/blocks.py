@@ -1,0 +1,101 @@
+"""Block runs of the chain and the rings, and the model's delays taken from them."""
+
+import os
+import sys
+from pathlib import Path
+
+from enkjit import model, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+COSIM_DELAY = 0.3e-9       # d_cosim output delay, about a kit flop's clock to q
+STAGES = 6
+
+CHAIN_FIGURES = ["clk_in_s", "chain_in_s", "chain_out_s", "out_s", "core_fast_s", "ctrl_first_s",
+                 "core_first_s", "ctrl_second_s", "core_second_s", "enter_s", "mode_s", "ctrl_mode_s"]
+
+
+def deck(name, vdd, temp=None):
+    body = (ROOT / "benches/top" / f"{name}.cir").read_text()
+    lines = [f"enkjit {name} block run", *spice.header_lines(), f".param vdd={vdd}"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    return "\n".join([*lines, body, ".end", ""])
+
+
+def run_chain_and_ring(vdd, folder, temp=None):
+    folder = Path(folder)
+    chain = spice.run(deck("chain", vdd, temp), folder / "chain", "chain", expect=CHAIN_FIGURES)
+    ring = spice.run(deck("ring", vdd, temp), folder / "ring", "ring",
+                     expect=["ring_start_s", "ring_start_first_s", "tc_s"])
+    return chain, ring
+
+
+def run_all(vdd, folder):
+    chain, ring = run_chain_and_ring(vdd, folder)
+    fast = spice.run(deck("fastring", vdd), Path(folder) / "fastring", "fastring",
+                     expect=["ring_period_s"])
+    return chain, ring, fast
+
+
+def chain_timing(chain, ring):
+    """Model delays from the block runs, and the chain's x.
+
+    x is taken from the slope of the chain's latency against the ctrl time in mid-flight,
+    which is what the gain sees, and the ctrl delay inside the chain from where that line
+    meets the stage model.
+    """
+    slope = (chain["core_first_s"] - chain["core_second_s"]) / (chain["ctrl_second_s"] - chain["ctrl_first_s"])
+    x = 1.0 + slope
+    if not 1.0 < x < 50.0:
+        raise spice.SimulationError(f"chain x of {x:.3f} from the mid-flight runs is not physical")
+    mu_bf = chain["core_fast_s"] / STAGES
+    mu_bs = x * mu_bf
+    switch = (STAGES * mu_bs - chain["core_first_s"]) / (x - 1.0)
+    ctrl_delay = switch - chain["ctrl_first_s"]
+    ns = 1e9
+    timing = model.Timing(
+        clk_in_ns=chain["clk_in_s"] * ns,
+        run_ns=COSIM_DELAY * ns,
+        tick_ns=0.001,
+        ctrl_ns=max((COSIM_DELAY + ctrl_delay) * ns, 0.001),
+        out_ns=chain["out_s"] * ns,
+        enter_ns=chain["enter_s"] * ns,
+        mode_ns=(COSIM_DELAY + chain["ctrl_mode_s"] + chain["mode_s"]) * ns,
+        ring_start_ns=ring["ring_start_s"] * ns,
+        tc_e_ns=ring["tc_s"] * ns,
+        tc_o_ns=ring["tc_s"] * ns,
+        chain_in_ns=chain["chain_in_s"] * ns,
+        chain_out_ns=chain["chain_out_s"] * ns,
+        mu_bf_ns=mu_bf * ns,
+        mu_bs_ns=mu_bs * ns,
+        stages=STAGES,
+    )
+    return timing, x
+
+
+def main():
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except (KeyError, ValueError) as error:
+        raise spice.SimulationError(f"signoff environment is missing: {error}") from None
+    chain, ring, fast = run_all(vdd, folder)
+    _, x = chain_timing(chain, ring)
+    figures = {
+        "x": x,
+        "lf_ns": chain["core_fast_s"] * 1e9,
+        "tc_ns": ring["tc_s"] * 1e9,
+        "lf_over_tc": chain["core_fast_s"] / ring["tc_s"],
+        "ring_start_ns": ring["ring_start_s"] * 1e9,
+        "ring_mhz": 1e-6 / fast["ring_period_s"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, model.ModelError) as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        sys.exit(1)

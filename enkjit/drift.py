@@ -1,0 +1,67 @@
+"""Code drift: the code found at 1.8 V and 27 C, run on the model at the ends of the ranges.
+
+Run by signoff as a command bench for each process corner. Every model run takes its delays
+from block runs of the same process at that supply and temperature.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from enkjit import blocks, measure, model, spice, tester, top
+
+SET_AT = (1.8, 27)
+CONDITIONS = [(1.62, 27), (1.98, 27), (1.8, -20), (1.8, 85)]
+
+
+def label(vdd, temp):
+    return f"{vdd:.2f}v_{temp}c".replace(".", "p").replace("-", "m")
+
+
+def timing_at(vdd, temp, folder):
+    chain, ring = blocks.run_chain_and_ring(vdd, folder / label(vdd, temp), temp)
+    timing, _ = blocks.chain_timing(chain, ring)
+    return timing
+
+
+def misses(report):
+    reads = top.MEASURED_PERIODS + 1
+    dbug = [cycle[3] for cycle in report.cycles][:top.measured_slice().stop + 1]
+    if len(dbug) < reads:
+        raise model.ModelError("the model run ends before the measured cycles")
+    return sum(value != tester.GOOD for value in dbug[-reads:])
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        raise spice.SimulationError("signoff environment is missing: SIGNOFF_DIR") from None
+    folder.mkdir(parents=True, exist_ok=True)
+
+    edges = top.clock()
+    edges_path = folder / "edges.txt"
+    model.write_edges(edges_path, top.ENABLE_AT * 1e9, edges * 1e9)
+    vvp = model.build(folder / "model")
+
+    window = top.sweep(vvp, timing_at(*SET_AT, folder), edges_path, folder / "model")
+    figures = {"cstart": window.cstart, "cend": window.cend, "window_codes": len(window.codes)}
+    total = 0
+    for vdd, temp in CONDITIONS:
+        timing = timing_at(vdd, temp, folder)
+        report = model.run(vvp, timing, edges_path, window.cstart, window.cend, folder / "model")
+        count = misses(report)
+        total += count
+        figures[f"misses_{label(vdd, temp)}"] = count
+        figures[f"ticks_{label(vdd, temp)}"] = report.ticks
+    figures["misses"] = total
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, model.ModelError, tester.WindowError, measure.MeasureError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        sys.exit(1)

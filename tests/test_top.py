@@ -1,0 +1,73 @@
+import numpy as np
+import pytest
+
+from enkjit import measure, spice, top
+
+
+def cycles(after_ns, before_ns=None):
+    clk = np.arange(6) * 50.0
+    enter = clk + 0.3
+    out = clk + 30.3
+    mode_rise = clk[1:] + 3.0
+    fall = out[1:] + np.asarray(after_ns)
+    return clk * 1e-9, enter * 1e-9, out * 1e-9, mode_rise * 1e-9, fall * 1e-9
+
+
+@pytest.mark.parametrize("after", [[4.0, 6.0, 6.0, 6.0, 6.0], [6.0, 6.0, 4.0, 6.0, 6.0]])
+def test_fall_margins_take_the_least_of_each(after):
+    clk, enter, out, rise, fall = cycles(after)
+    least_after, least_before = top.fall_margins(clk, enter, out, rise, fall, slice(1, 5))
+    assert least_after == pytest.approx(4e-9, abs=1e-15)
+    assert least_before == pytest.approx(50.3e-9 - 34.3e-9 - 2e-9, abs=1e-15)
+
+
+def test_fall_before_the_exit_is_a_negative_margin():
+    clk, enter, out, rise, fall = cycles([4.0, -1.5, 4.0, 4.0, 4.0])
+    least_after, _ = top.fall_margins(clk, enter, out, rise, fall, slice(1, 5))
+    assert least_after == pytest.approx(-1.5e-9, abs=1e-15)
+
+
+def test_fall_margins_need_every_edge():
+    clk, enter, out, rise, fall = cycles([4.0] * 5)
+    with pytest.raises(measure.MeasureError):
+        top.fall_margins(clk, enter, out, rise, fall[:2], slice(1, 5))
+    with pytest.raises(measure.MeasureError):
+        top.fall_margins(clk, enter, out, rise[3:], fall, slice(1, 5))
+
+
+def test_clock_holds_wake_measured_and_probe_periods():
+    edges = top.clock()
+    assert edges.size == top.WAKE_EDGES + top.SPARE_PERIODS + top.MEASURED_PERIODS + 2 + top.PROBE_PERIODS
+    assert top.probe_slice().stop == edges.size
+    probe = np.diff(edges[top.probe_slice()])
+    assert set(np.round(probe * 1e10).astype(int)) == {495, 505}
+    jittered = np.diff(edges[top.measured_slice()])
+    assert np.all(np.abs(jittered - 50e-9) < 0.2e-9)
+
+
+@pytest.fixture
+def signoff_files(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name.lower()}.spice"
+        path.write_text("* stand-in\n")
+        monkeypatch.setenv(name, str(path))
+
+
+def test_whole_deck_fills_in_only_models_supply_and_root(signoff_files):
+    deck = top.whole_deck(1.62)
+    assert deck.splitlines()[0].startswith("enkjit whole circuit")
+    assert ".param vdd=1.62" in deck
+    assert "$ROOT" not in deck and str(top.ROOT / "top/enkjit_top.spice") in deck
+    assert ".options method=gear" in deck
+
+
+def test_whole_deck_takes_the_other_integrator_and_step(signoff_files):
+    deck = top.whole_deck(1.8, method="trap", max_step="5p")
+    assert ".options method=trap" in deck and "method=gear" not in deck
+    assert "tran 5p 5.3u 0 5p" in deck
+
+
+def test_whole_deck_needs_the_signoff_files(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError):
+        top.whole_deck(1.8)
