@@ -35,9 +35,9 @@ build/rtl/enkjit_model.vvp: model/enkjit_model.sv $(RTL)
 
 layout: $(LAYOUT)
 
-$(LAYOUT): $(wildcard layout/*.py)
+$(LAYOUT): $(VENV)/done $(wildcard layout/*.py)
 	mkdir -p $(@D)
-	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/lcchain.py $@
+	$(PYTHON) layout/lcchain.py $@
 
 run: $(VENV)/done rtl layout
 	signoff sim signoff/enkjit.toml top --corner tt --samples 0

@@ -226,6 +226,8 @@ def arguments(argv):
     parser = argparse.ArgumentParser(description="enkjit top bench")
     parser.add_argument("--method", choices=["gear", "trap"], help="integration method of the whole run")
     parser.add_argument("--max-step", help="maximum time step of the whole run, such as 5p")
+    parser.add_argument("--code-at", metavar="VDD,TEMP",
+                        help="take the code from block runs at this supply and temperature instead")
     return parser.parse_args(argv)
 
 
@@ -243,7 +245,12 @@ def main(argv=None):
     edges_path = folder / "edges.txt"
     model.write_edges(edges_path, ENABLE_AT * 1e9, edges * 1e9)
     vvp = model.build(folder / "model")
-    window = sweep(vvp, timing, edges_path, folder / "model")
+    if options.code_at:
+        code_vdd, code_temp = (float(word) for word in options.code_at.split(","))
+        chain_at, ring_at = blocks.run_chain_and_ring(code_vdd, folder / "code_at", code_temp)
+        window = sweep(vvp, blocks.chain_timing(chain_at, ring_at)[0], edges_path, folder / "model")
+    else:
+        window = sweep(vvp, timing, edges_path, folder / "model")
     report = model.run(vvp, timing, edges_path, window.cstart, window.cend, folder / "model")
     gain_model = model_gain(report)
 

@@ -3,11 +3,9 @@ enkjit lcchain block bench
 vdd vdd 0 {vdd}
 vchain vdd vddc 0
 
-* bias reference of the convention's sizes, until the bias cell lands
-iref_n vdd nbias dc 5u
-xmrn nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-iref_p pbias 0 dc 5u
-xmrp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bench-side line currents into the chain's own diodes, as the bias cell's lines give them
+iref_n vdd nbias dc 2.5u
+iref_p pbias 0 dc 2.5u
 
 venable enable 0 {vdd}
 
@@ -24,14 +22,17 @@ vctrl ctrlin 0 pwl(0 {lo*vdd} {ta_r} {lo*vdd} {ta_r+100p} {hi*vdd} {ta_f} {hi*vd
 + {tc_r} {lo*vdd} {tc_r+100p} {hi*vdd} {tc_f} {hi*vdd} {tc_f+100p} {lo*vdd})
 xdriver ctrlin 0 0 vdd vdd ctrl sky130_fd_sc_hd__buf_4
 
-xchain vddc 0 enable clkb ctrl nbias pbias out enkjit_lcchain
+xchain vddc 0 enable clkb ctrl nbias pbias out enter mode enkjit_lcchain
+xenterload enter 0 0 vdd vdd enterr sky130_fd_sc_hd__buf_1
+xmodeload1 mode 0 0 vdd vdd moder1 sky130_fd_sc_hd__buf_1
+xmodeload2 mode 0 0 vdd vdd moder2 sky130_fd_sc_hd__buf_1
 
 * out loads: logic receiver and sampler clock estimate
 xoutload out 0 0 vdd vdd outr sky130_fd_sc_hd__buf_1
 csampler out 0 10f
 
 .control
-save v(vdd) v(clkb) v(ctrl) v(out) v(xchain.s0) v(xchain.s6) i(vchain)
+save v(vdd) v(clkb) v(ctrl) v(out) v(enter) v(xchain.s6) i(vchain)
 let stages = 6
 set stages = $&stages
 
@@ -41,7 +42,7 @@ meas tran vdd_v find v(vdd) at=1n
 let half = vdd_v / 2
 set half = $&half
 meas tran tin when v(clkb)=$half fall=1 td=55n
-meas tran ts0 when v(xchain.s0)=$half rise=1 td=55n
+meas tran ts0 when v(enter)=$half rise=1 td=55n
 meas tran tsn when v(xchain.s6)=$half rise=1 td=55n
 meas tran tout when v(out)=$half rise=1 td=55n
 meas tran toutf when v(out)=$half fall=1 td=$&tout
