@@ -3,10 +3,12 @@ Design review
 
 The plan of enkjit was reviewed before design work by reviewers who had only the requirements
 and the plan. They worked concrete cases through it by hand, from the kit's Liberty and models
-and from the simulator's sources, and reported only faults that they could show. A second
-reading of the plan added the last two cases. The table keeps each failing case, its severity,
-the fix, and the test or run that covers it. Where nothing covers a case yet, the table says so,
-and the case stands on the pending list.
+and from the simulator's sources, and reported only faults that they could show. The first
+whole-circuit run added cases 12 to 15, and a review of the revised plan (period tracking,
+current-fed local bias lines, dbug from the chain's own mode) added cases 16 to 19. Cases 20 and
+21 were found in the project's own runs. The table keeps each failing case, its severity, the
+fix, and the test or run that covers it. Where nothing covers a case yet, the table says so, and
+the case stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -95,36 +97,79 @@ and the case stands on the pending list.
      - A window of about 3 codes with its centre taken. The skew is printed as parity_skew_ps.
      - rows jitter_gain_mismatch and dbug_window_mismatch
    * - 12
-     - A code set at 1.8 V and 27 C loses the window when the supply or temperature moves,
-       because the counter period follows the ring's swing. Every corner has its own code, so
-       no row shows it.
-     - blocks operation in the field
-     - Not fixed yet. The counter period must be compensated over supply and temperature, and
-       a project row must keep each process's typical code at the extremes.
-     - not covered yet (pending)
+     - The counter timing has memory of earlier periods. At tt ctrl - clk(n-1) correlated with
+       P(n-1) at -0.87 and -0.63 by parity, and at fast_hot one parity reached +0.86 with 45 ps
+       rms, which gave false gains of 10.2 and 10.4. A ring block run traced it to the shared
+       bias lines, which each ring kicked through its own sources and which recovered over more
+       than 30 ns.
+     - blocks model_match, and makes the gain at the corners a false figure
+     - Every starved block has its own diodes and a kit capacitor on each gate line, fed by its
+       own currents from the bias cell. The count is started afresh by each edge.
+     - top bench history-probe cycles, rows ctrl_history and ctrl_history_mismatch at every corner
+       and sample; the ring's memory deck (benches/blocks/cntring_memory.sp) and
+       doc/failures/cntring-memory.rst
    * - 13
+     - The counter period neither tracked the chain nor held over supply. L_f moved 1.2 times
+       over the corners while Tc moved 2.3 times, and Tc moved from 2.32 to 1.64 ns over
+       1.62 V to 1.98 V, so a code set at 1.8 V and 27 C failed at both supply ends.
+     - blocks dbug_window at slow_cold, the mismatch rows and operation in the field
+     - Period tracking: ctrl is counted from N, the whole ticks in one measured clk period, and
+       the ring's stages are starved from the same kind of sources as the chain.
+     - rows window_codes and window_codes_mismatch, and code_drift (drift bench on the model at
+       1.62 V, 1.98 V, -20 C and 85 C for each process); the top bench prints lf_over_tc
+   * - 14
+     - dbug read 2'b10 on cycles that were not amplified. In mismatch sample 2 ctrl reached the
+       chain 7.02 ns after the edge, which left at 7.43 ns, and every cycle read 2'b10 with a
+       gain of 1.05.
+     - blocks jitter_gain_mismatch and hides a dead die at test
+     - dbug captures the chain's own switch-gate node (mode), read by kit buf_1 receivers, as the
+       edge enters the first stage (enter) and as it leaves the last (out). The model does the
+       same.
+     - rows dbug_window_mismatch and jitter_gain_mismatch
+   * - 15
+     - The previous ctrl fell as the next edge entered. At slow_cold 14 codes of 3.16 ns put the
+       fall 0.3 ns before the next clk edge on one parity, whose latency slope turned positive.
+     - blocks dbug_window and the gain at slow_cold
+     - W is chosen so that the fall comes 2 ns or more after the edge leaves and 5 ns or more
+       before the next enters, measured at the chain's mode node.
+     - rows fall_after_exit and fall_before_entry, with their mismatch rows
+   * - 16
+     - A fixed W with a long ring rest leaves no window of 3 codes.
+     - blocks dbug_window at every corner and code_drift
+     - run drops as ctrl rises, and each ctrl falls at tick cend of the other path's ring, which
+       the next clk edge started. Each ring rests about 45 ns.
+     - rows window_codes and the fall margins at every corner and sample
+   * - 17
+     - A whole-tick count per ring parts the two paths by up to a code.
+     - costs margin, blocks the mismatch rows on some dies
+     - One N for both paths, from the sum of both rings' counts over four clk periods.
+     - parity_skew_ps printed on the mismatch samples; rows window_codes_mismatch and code_drift
+   * - 18
+     - The warm-up counted the rings before the local bias lines had settled, so ctrl would land
+       early for the whole session.
+     - blocks wake-up at slow_cold, or every cycle of a session
+     - The bias bench prints settle_ns, when every local line is within 0.1% of its final value.
+       The logic waits SETTLE clk periods, which covers the slowest corner's settle time with
+       30% margin, before it measures, and it measures until two sums agree within one tick.
+     - bias bench (settle_ns, row bias_settle) and row wakeup at every corner
+   * - 19
+     - The history slope is too noisy to bound at 0.05 from the 50 gain cycles (standard error
+       about 0.04).
+     - leaves memory unguarded
+     - The gain run ends with 20 history-probe periods of 50 ns +- 0.5 ns, signs from a fixed
+       seed. The slopes on P(n-1) and P(n-2) are fitted per parity on those cycles.
+     - top bench prints ctrl_history and its standard error (ctrl_history_se)
+   * - 20
      - Codes that set ctrl while the current edge is still in the chain read 2'b10 on every
-       cycle but give a gain of 1. The centre of all passing codes falls between the two groups.
+       cycle but give a gain of 1. The centre of all passing codes falls between two groups.
      - blocks the gain of a shipped die
      - The tester procedure takes the highest group of consecutive passing codes and its
-       centre.
+       centre. With period tracking the lower group would need a negative code.
      - tests/test_tester.py, with both groups in one case
-   * - 14
-     - dbug[1] is the logic's own ctrl captured at the received out, while the chain switches
-       about 0.5 ns after the logic's ctrl rises. A ctrl that rises just before out reads
-       2'b10 although the edge left the chain in fast mode, so the cycle has a gain of 1. Seen
-       in the top bench at tt, mismatch sample 2: every cycle read 2'b10 and the gain was 1.03.
-     - blocks jitter_gain_mismatch, and hides a dead die at test
-     - Not fixed yet. dbug must capture the chain's own mode (the switch gate, received by a kit
-       cell) rather than the logic's ctrl, and the model must do the same.
-     - rows jitter_gain_mismatch and dbug_window_mismatch (pending)
-   * - 15
-     - The tester procedure runs the model on block runs that draw their own mismatch, not the
-       die's. In mismatch sample 2 at tt the block runs gave a counter period of 1.873 ns
-       (1.955 ns without mismatch) and the code 29, and in the whole circuit ctrl then rose
-       about 7 ns after the clk edge instead of the 5.3 ns of the nominal run, at the late end
-       of the window. A window of 3 codes cannot absorb that.
-     - blocks jitter_gain_mismatch
-     - Not fixed yet. The counter period must depend less on the block's own mismatch and bias,
-       or the window must be wider.
-     - rows jitter_gain_mismatch and dbug_window_mismatch (pending)
+   * - 21
+     - The chain's latency against the switch time falls along a staircase: on the extracted
+       chain at tt the local slope ran from 1.45 to 5.68 with a period of two stage delays, so
+       the gain depends on where in a stage the code puts ctrl.
+     - costs gain margin at some codes, and model_match
+     - See doc/failures/lcchain-slope-ripple.rst.
+     - the lcchain bench takes x as a least-squares slope over ten switch times

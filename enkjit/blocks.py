@@ -8,10 +8,11 @@ from enkjit import model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 COSIM_DELAY = 0.3e-9       # d_cosim output delay, about a kit flop's clock to q
+DAC_HALF_RAMP = 25e-12     # half the dac bridge's 50 ps ramp
 STAGES = 6
 
 CHAIN_FIGURES = ["clk_in_s", "chain_in_s", "chain_out_s", "out_s", "core_fast_s", "ctrl_first_s",
-                 "core_first_s", "ctrl_second_s", "core_second_s", "enter_s", "mode_s", "ctrl_mode_s"]
+                 "core_first_s", "ctrl_second_s", "core_second_s", "enter_s", "mode_s", "ctrl_a_mode_s"]
 
 
 def deck(name, vdd, temp=None):
@@ -60,7 +61,7 @@ def chain_timing(chain, ring):
         ctrl_ns=max((COSIM_DELAY + ctrl_delay) * ns, 0.001),
         out_ns=chain["out_s"] * ns,
         enter_ns=chain["enter_s"] * ns,
-        mode_ns=(COSIM_DELAY + chain["ctrl_mode_s"] + chain["mode_s"]) * ns,
+        mode_ns=(COSIM_DELAY + DAC_HALF_RAMP + chain["ctrl_a_mode_s"] + chain["mode_s"]) * ns,
         ring_start_ns=ring["ring_start_s"] * ns,
         tc_e_ns=ring["tc_s"] * ns,
         tc_o_ns=ring["tc_s"] * ns,

@@ -35,7 +35,7 @@ xsampler vdd 0 out vdd 0 raw enkjit_sampler
 xrawrx raw 0 0 vdd_logic vdd_logic raw_rx sky130_fd_sc_hd__buf_1
 
 .control
-save v(vdd) v(clk) v(clk_rx) v(enter) v(enter_rx) v(ctrl) v(mode) v(mode_rx) v(xchain.s6) v(out) v(out_rx)
+save v(vdd) v(clk) v(clk_rx) v(enter) v(enter_rx) v(ctrl_a) v(ctrl) v(mode) v(mode_rx) v(xchain.s6) v(out) v(out_rx)
 
 * values carried from run to run are variables, because each tran makes a new plot
 set tctrl = 1
@@ -74,13 +74,16 @@ while $run < 3
     set tctrl = $next
   end
   if $run = 1
+    meas tran tctrla when v(ctrl_a)=$half rise=1
     meas tran tctrlpin when v(ctrl)=$half rise=1
     meas tran tmode when v(mode)=$half rise=1
     meas tran tmoderx when v(mode_rx)=$half rise=1
     let mode_delay = tmoderx - tmode
     let ctrl_mode = tmode - tctrlpin
+    let ctrl_a_mode = tmode - tctrla
     echo "mode_s = $&mode_delay"
     echo "ctrl_mode_s = $&ctrl_mode"
+    echo "ctrl_a_mode_s = $&ctrl_a_mode"
     echo "ctrl_first_s = $&ctrl_offset"
     echo "core_first_s = $&core"
     set tctrl = $later

@@ -7,3 +7,43 @@ It is low while a rising stage (p source) is switching and high while a falling 
 Its mean over the flight (0.9 to 6.4 ns after the edge enters) is 3.72, so x = 4.72, while the chain block run's two points at 0.3 and 0.6 of the flight give x = 4.98 on the same netlist.
 The slope that a 20 ps jitter sees is the local one at the tester's ctrl time, so the transistor gain depends on where in the ripple the chosen code lands, and a model that takes x from two fixed points can differ from the transistors by about the size of the ripple.
 The stage has not been changed for it yet. The chain's own bench takes x as the least-squares slope over ten switch times from 0.1 to 0.7 of the flight, which averages about two ripple periods.
+
+Sweeps of the present chain
+---------------------------
+
+A scratch sweep moved the mode switch over the flight in 29 steps (0.22 ns at tt and fast_hot, 0.30 ns at slow_cold) on the extracted chain with the bias cell, the kit clk and ctrl buffers and the sampler on out.
+The tt and fast_hot runs used gear integration, because the trapezoidal runs of this long deck stopped on a source branch, and the slow_cold run is trapezoidal.
+The local slope between neighbouring points, over 0.1 to 0.8 of the fast flight, was as follows.
+
+========== ===== ===== ====== =======================
+corner     min   max   mean   fast flight, enter to out
+========== ===== ===== ====== =======================
+tt         1.27  5.98  3.65   7.09 ns
+slow_cold  0.82  5.41  3.29   8.73 ns
+fast_hot   1.93  6.16  3.22   7.31 ns
+========== ===== ===== ====== =======================
+
+The ripple is therefore as large at the corners as at tt, and it is no artefact of the 0.5 ns step of the first sweep.
+
+What the runs rule out
+----------------------
+
+The stages' own ratios are not the cause.
+In the same runs the steady stage delays at tt, fast against slow mode, give 6.2, 4.6 and 4.5 for the falling (n source) stages 1, 3 and 5, and 4.0, 4.6 and 5.2 for the rising (p source) stages 2, 4 and 6, so the two stage types have about the same x while their local slopes differ by a factor of three or four.
+
+Holding one side's switches on shows where each side acts.
+With only the p switches toggling, the local slope at tt stays between 0.56 and 1.2 for most of the flight and rises to 3.4 to 4.1 only in a window of about 0.4 ns per p stage.
+With only the n switches toggling, it rises to 3.4 to 4.8 over about 1.2 ns per n stage and falls to about 0.5 between.
+The low stretches of the full sweep are the times at which neither side's switch has much effect, so the timing of the edge there is not held by the stage currents that ctrl changes.
+
+Changes tried
+-------------
+
+Three changes were tried on scratch copies of the extracted netlist at tt, and none of them is in the cell.
+
+* Fast sources of 4.0 um (p) and 0.95 um (n) in place of 2.7 and 1.35 um moved the high and low stretches but left a local slope of 1.57 to 5.97 (mean 3.42).
+* An lvt input pfet (2.4 by 0.35 um) slowed the fast flight to 12.9 ns and gave a local slope that is negative over most of the flight.
+* Sources moved to the output side of the input pair slowed the fast flight to 22.8 ns, and the mode then had almost no effect on the latency.
+
+The cause is not settled yet.
+The runs point at a part of each transition that the previous stage's edge times rather than the stage's own sources, which is longer on the p side than on the n side.
