@@ -1,6 +1,7 @@
 """Block runs of the chain and the rings, and the model's delays taken from them."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,8 +16,13 @@ CHAIN_FIGURES = ["clk_in_s", "chain_in_s", "chain_out_s", "out_s", "core_fast_s"
                  "core_first_s", "ctrl_second_s", "core_second_s", "enter_s", "mode_s", "ctrl_a_mode_s"]
 
 
-def deck(name, vdd, temp=None):
+def deck(name, vdd, temp=None, ctrl_at=None):
     body = (ROOT / "benches/top" / f"{name}.cir").read_text()
+    if ctrl_at:
+        for key, fraction in zip(("first_at", "second_at"), ctrl_at):
+            body, count = re.subn(rf"(?m)^set {key} = \S+$", f"set {key} = {fraction:.6f}", body)
+            if count != 1:
+                raise spice.SimulationError(f"the {name} deck has no single {key} line")
     lines = [f"enkjit {name} block run", *spice.header_lines(), f".param vdd={vdd}"]
     if temp is not None:
         lines.append(f".temp {temp}")
@@ -29,6 +35,20 @@ def run_chain_and_ring(vdd, folder, temp=None):
     ring = spice.run(deck("ring", vdd, temp), folder / "ring", "ring",
                      expect=["ring_start_s", "ring_start_first_s", "tc_s"])
     return chain, ring
+
+
+def local_chain(vdd, folder, chain, delta, half_width=0.1e-9):
+    """Chain runs with ctrl just before and after delta, the switch time after the edge enters.
+
+    The latency falls along a staircase of two stage delays, so the slope that the gain sees is
+    the one at the code's own switch time.
+    """
+    core = chain["core_fast_s"]
+    ctrl_at = ((delta - half_width) / core, (delta + half_width) / core)
+    if not 0.0 < ctrl_at[0] < ctrl_at[1] < 1.0:
+        raise spice.SimulationError(f"the switch time {delta * 1e9:.3f} ns is outside the flight")
+    return spice.run(deck("chain", vdd, ctrl_at=ctrl_at), Path(folder) / "chain_local", "chain",
+                     expect=CHAIN_FIGURES)
 
 
 def run_all(vdd, folder):

@@ -95,6 +95,7 @@ def read_report(path):
 
 def run(vvp, timing, edges, cstart, cend, folder, test_en=1):
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     report = folder / f"model_{cstart}_{cend}.txt"
     command = ["vvp", "-n", str(vvp), *timing.plusargs(), f"+cstart={cstart}", f"+cend={cend}",
                f"+test_en={test_en}", f"+edges={edges}", f"+report={report}"]

@@ -86,6 +86,20 @@ def model_gain(report):
     return measure.jitter_gain(*measured_edges(report.clk * 1e-9, report.out * 1e-9))
 
 
+def switch_delta(report, timing):
+    """Mean time from an edge entering the chain to the ctrl that the logic set for it, in the
+    chain block run's terms (ctrl_a ramp start against the enter crossing), measured cycles."""
+    clk = report.clk * 1e-9
+    logic_ctrl = report.ctrl * 1e-9 - timing.ctrl_ns * 1e-9
+    window = measured_slice()
+    entered = clk + timing.chain_in_ns * 1e-9
+    index = np.searchsorted(clk, logic_ctrl) - 1
+    chosen = (index >= window.start) & (index < window.stop)
+    if not np.any(chosen):
+        raise measure.MeasureError("the model raised no ctrl in the measured cycles")
+    return float(np.mean(logic_ctrl[chosen] + blocks.COSIM_DELAY - entered[index[chosen]]))
+
+
 def build_logic(cstart, cend, folder):
     target = folder / "enkjit_cosim.vvp"
     command = ["iverilog", "-g2012", "-o", str(target), "-s", "enkjit_cosim",
@@ -252,7 +266,12 @@ def main(argv=None):
     else:
         window = sweep(vvp, timing, edges_path, folder / "model")
     report = model.run(vvp, timing, edges_path, window.cstart, window.cend, folder / "model")
-    gain_model = model_gain(report)
+
+    # the model's gain comparison takes x where this code switches the chain
+    local = blocks.local_chain(vdd, folder, chain, switch_delta(report, timing))
+    timing_local, x_local = blocks.chain_timing(local, ring)
+    gain_model = model_gain(model.run(vvp, timing_local, edges_path, window.cstart, window.cend,
+                                      folder / "model_local"))
 
     whole = folder / "whole"
     whole.mkdir(parents=True, exist_ok=True)
@@ -266,6 +285,7 @@ def main(argv=None):
         "model_gain": gain_model,
         "model_error_pct": 100.0 * abs(gain_model - figures["gain"]) / figures["gain"],
         "x": x,
+        "x_local": x_local,
         "lf_ns": chain["core_fast_s"] * 1e9,
         "tc_ns": ring["tc_s"] * 1e9,
         "lf_over_tc": chain["core_fast_s"] / ring["tc_s"],

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from enkjit import measure, spice, top
+from enkjit import blocks, measure, model, spice, top
 
 
 def cycles(after_ns, before_ns=None):
@@ -71,3 +71,34 @@ def test_whole_deck_needs_the_signoff_files(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError):
         top.whole_deck(1.8)
+
+
+def report_with_ctrl(offset_ns):
+    clk = 125.0 + 50.0 * np.arange(90)
+    ctrl = clk[1:] + offset_ns + 0.5
+    return model.Report(clk, clk + 30.0, ctrl, [], 25)
+
+
+def test_switch_delta_known_answer():
+    timing = model.Timing(0.1, 0.3, 0.001, 0.5, 0.15, 0.06, 0.8, 0.5, 1.7, 1.7, 0.2, 0.2, 1.2, 5.6, 6)
+    delta = top.switch_delta(report_with_ctrl(3.0), timing)
+    assert delta == pytest.approx(3.0e-9 + 0.3e-9 - 0.2e-9, abs=1e-15)
+
+
+def test_switch_delta_needs_ctrl_in_the_measured_cycles():
+    timing = model.Timing(0.1, 0.3, 0.001, 0.5, 0.15, 0.06, 0.8, 0.5, 1.7, 1.7, 0.2, 0.2, 1.2, 5.6, 6)
+    report = report_with_ctrl(3.0)
+    report.ctrl = report.ctrl[:10]
+    with pytest.raises(measure.MeasureError):
+        top.switch_delta(report, timing)
+
+
+def test_chain_deck_takes_the_local_ctrl_times(signoff_files):
+    deck = blocks.deck("chain", 1.8, ctrl_at=(0.25, 0.35))
+    assert "set first_at = 0.250000" in deck and "set second_at = 0.350000" in deck
+    assert "set first_at = 0.3\n" in blocks.deck("chain", 1.8)
+
+
+def test_local_chain_refuses_a_switch_outside_the_flight(signoff_files, tmp_path):
+    with pytest.raises(spice.SimulationError):
+        blocks.local_chain(1.8, tmp_path, {"core_fast_s": 7e-9}, 7.5e-9)

@@ -39,6 +39,10 @@ save v(vdd) v(clk) v(clk_rx) v(enter) v(enter_rx) v(ctrl_a) v(ctrl) v(mode) v(mo
 
 * values carried from run to run are variables, because each tran makes a new plot
 set tctrl = 1
+
+* mid-flight ctrl times, as fractions of the fast flight
+set first_at = 0.3
+set second_at = 0.6
 set run = 0
 while $run < 3
   alterparam tctrl = $tctrl
@@ -67,9 +71,9 @@ while $run < 3
     echo "core_fast_s = $&core"
     let enter_delay = tenterrx - ts0
     echo "enter_s = $&enter_delay"
-    let next = ts0 + 0.3 * core
+    let next = ts0 + $first_at * core
     set next = $&next
-    let later = ts0 + 0.6 * core
+    let later = ts0 + $second_at * core
     set later = $&later
     set tctrl = $next
   end
