@@ -47,8 +47,8 @@ def run(deck, folder, name, expect=(), timeout=None):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # one thread, set before the circuit is read
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # one thread, and the compatibility mode that signoff's own decks run in
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:

@@ -1,7 +1,7 @@
 `timescale 1ns/1fs
 
 module enkjit_timing #(
-    parameter int SETTLE  = 5,
+    parameter int SETTLE  = 8,
     parameter int PERIODS = 4
 ) (
     input  logic       clk,

@@ -25,7 +25,7 @@ cdbug0 dbug0 0 5f
 .control
 save v(clk) v(enable) v(xtop.ctrl) v(xtop.mode) v(xtop.enter) v(xtop.out) v(bit) v(bit_valid)
 + v(dbug1) v(dbug0) v(unknown) i(vdd)
-tran 5p 5.1u 0 10p
+tran 5p 5.25u 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata whole.txt v(clk) v(enable) v(xtop.ctrl) v(xtop.mode) v(xtop.enter) v(xtop.out) v(bit)
