@@ -266,12 +266,13 @@ def main(argv=None):
     else:
         window = sweep(vvp, timing, edges_path, folder / "model")
     report = model.run(vvp, timing, edges_path, window.cstart, window.cend, folder / "model")
+    gain_model = model_gain(report)
 
-    # the model's gain comparison takes x where this code switches the chain
+    # the chain's slope just around this code's switch time, printed beside the model's x
     local = blocks.local_chain(vdd, folder, chain, switch_delta(report, timing))
     timing_local, x_local = blocks.chain_timing(local, ring)
-    gain_model = model_gain(model.run(vvp, timing_local, edges_path, window.cstart, window.cend,
-                                      folder / "model_local"))
+    gain_model_local = model_gain(model.run(vvp, timing_local, edges_path, window.cstart,
+                                            window.cend, folder / "model_local"))
 
     whole = folder / "whole"
     whole.mkdir(parents=True, exist_ok=True)
@@ -284,6 +285,7 @@ def main(argv=None):
     figures.update({
         "model_gain": gain_model,
         "model_error_pct": 100.0 * abs(gain_model - figures["gain"]) / figures["gain"],
+        "model_gain_local": gain_model_local,
         "x": x,
         "x_local": x_local,
         "lf_ns": chain["core_fast_s"] * 1e9,
