@@ -9,9 +9,10 @@ counts the ticks of one of two gated counter rings for each clk edge and switche
 fast to slow mode while the next edge is inside it. An edge that arrives early spends more of its
 trip in fast mode and leaves earlier still, so the period jitter of clk is multiplied by the gain.
 
-Every figure below is from the schematics with estimated wire loads. No block is drawn yet, so
-nothing here comes from an extracted layout. Figures marked *model* come from the real-number
-model on block runs of the same corner.
+The LC chain is drawn, and every figure that involves it comes from its extracted netlist. The
+bias cell, the counter rings, the fast ring and the sampler are on their schematics with
+estimated wire loads. Figures marked *model* come from the real-number model on block runs of the
+same corner.
 
 Ports
 -----
@@ -36,10 +37,10 @@ Ports
      - 20 MHz sampling clock, 50% duty
    * - cstart[6:0]
      - input
-     - counter code at which ctrl rises, set at test
+     - ticks after one measured clk period at which ctrl rises, set at test
    * - cend[6:0]
      - input
-     - counter code at which ctrl falls, cstart + 14
+     - ticks after the next clk edge, on the other path's ring, at which ctrl falls; cstart + 16
    * - test_en
      - input
      - high to show the captures on dbug
@@ -48,25 +49,34 @@ Ports
      - sampled bit, registered on the rise of clk
    * - bit_valid
      - output
-     - bit is valid: warm-up done and that cycle read 2'b10
+     - bit is valid: warm-up and period measurement done, and that cycle read 2'b10
    * - dbug[1:0]
      - output
-     - {ctrl at the rise of out, ctrl at the rise of clk}, registered on the rise of clk, 0
-       while test_en is low
+     - {chain mode as the edge leaves the last stage, chain mode as it enters the first},
+       registered on the rise of clk, 0 while test_en is low
 
-Codes below 5 never raise ctrl. The codes that read 2'b10 on every cycle can form more than one
-group. A lower group sets ctrl while the current edge is still in the chain, which ties ctrl to
-that edge and gives no amplification, so the die is set to the centre of the highest group (the
-lower of the two middle codes when the group is even).
+The codes are offsets from the measured period. With N whole ticks in one clk period, ctrl for
+the edge after clk(n) rises at tick N + cstart of the ring that clk(n) started, and falls at tick
+cend of the ring that clk(n + 1) started. A code therefore holds for the die, its supply and its
+temperature to within one code. The tester procedure sweeps cstart on the model with cend =
+cstart + 16 and sets the die to the centre of the highest group of codes that read 2'b10 on every
+cycle.
 
 Operation
 ---------
 
-After enable rises the bias starts within 260 ns at every corner, the reset is released by a
-two-flop synchroniser on the gated clk, and bit_valid may first rise after a warm-up count of 12
-clk edges. For each clk edge one parity path starts its counter ring. ctrl rises at tick cstart,
-after the next clk edge has entered the chain, and falls at tick cend, after out has risen and
-before the edge after that.
+After enable rises the bias cell starts, boosts every local line, and releases them. The reset is
+released by a two-flop synchroniser on the gated clk. The logic then waits 8 clk periods, which
+covers the slowest settle time of the local lines (328 ns at slow_cold over five mismatch samples
+of the bias bench) with 30% margin, and measures the clk period: both counter rings run for 4
+periods, and the sum of their counts is taken until two sums in a row agree within one tick. N is
+that sum over 8, and it is kept while enable stays high.
+
+For each clk edge one parity path starts its counter ring. run drops as ctrl rises, so each ring
+runs about 55 ns and rests about 45 ns. dbug[0] is the chain's switch-gate node (mode) captured by
+the entering edge, moved to the clk fall before the next rise registers it, and dbug[1] is mode
+captured by out. A good cycle reads 2'b10, and bit_valid is raised only on a good cycle after the
+warm-up.
 
 Figures
 -------

@@ -10,25 +10,37 @@ silent ctrl, G^2 = 2x^2 - 2x + 1 (Amaki et al., *Jitter Amplifier for Oscillator
 Number Generator*, Sect. 2.2).
 
 Every chain stage is a starved inverter with an always-on slow source and a fast source that ctrl
-switches off. Both are mirrored from the one beta-multiplier bias, so x is a device ratio.
+switches off, so x is a device ratio. The bias cell hands each starved block its own pair of line
+currents, and each block mirrors them in its own diodes with a kit capacitor on each gate line, so
+no block's switching reaches another block's sources. The timing generator measures the clk period
+in ticks of its two counter rings at every wake-up and counts ctrl from that measured period, so a
+code set at test holds over supply and temperature. The counter rings are starved like the chain,
+so their period follows the chain's latency. dbug reads the chain's own switch-gate node as the
+edge enters the first stage and as it leaves the last.
 
 ```
-                 +------+  nbias, pbias
+                 +------+  line currents, a local diode pair in each block
  enable -------->| bias |---------+--------------+---------------+
                  +------+         |              |               |
                                   v              v               v
  clk --nand2--+---------------> LC chain ----> out ---------> sampler <---- fast ring
-              |                   ^ ctrl         |               | raw
-              v                   |              v               v
+              |            ctrl ^  | enter, mode  |               | raw
+              v                 |  v             v               v
  +------------------------------------------------------------------+
  | timing generator (SystemVerilog on sky130_fd_sc_hd, d_cosim)     |
- | parity, even/odd counters on Johnson prescalers, ctrl, dbug,     |
- | reset synchroniser, warm-up count, bit and bit_valid registers   |
+ | period measurement, parity, even/odd counters on Johnson         |
+ | prescalers, ctrl, dbug, reset synchroniser, warm-up, bit         |
  +------------------------------------------------------------------+
    run_e | ^ tick_e    run_o | ^ tick_o        ^ cstart, cend, test_en
          v |                 v |               v bit, bit_valid, dbug[1:0]
    counter ring e       counter ring o
 ```
+
+The LC chain is drawn (layout/lcchain.py, a klayout.db script) and every whole-circuit run
+simulates its extracted netlist. The other four blocks are on their schematics with estimated wire
+loads.
+
+![LC chain layout](doc/lcchain_layout.png)
 
 ## Results
 
@@ -64,16 +76,21 @@ prints that list.
 
 ## Commands
 
-    make run      # whole circuit at typical: block runs, tester procedure, transistor run; prints the figures
-    make test     # all of CI: unit tests, signoff lock, and signoff run on each configuration in signoff/
+    make run       # whole circuit at typical: block runs, tester procedure, transistor run; prints the figures
+    make test      # all of CI: unit tests, signoff lock, and signoff run on each configuration in signoff/
+    make converge  # the typical whole circuit again with trapezoidal integration and with a 5 ps step
+    make crossings # each block's shortest bench at the crossings of the ranges
 
-`make` builds the co-simulated logic from rtl/. The project needs `signoff`, its sign-off tool, on
-the PATH, together with ngspice with the d_cosim code model and Icarus Verilog, Yosys with
-read_slang, and the SKY130 PDK under PDK_ROOT. `signoff run` ends with its verdict. Only SIGNOFF PASS
-is signed off; SIGNOFF OPEN means that all that failed stands on the pending list.
+The two commands `make run` and `make test` are all the set-up: they make .venv from
+requirements.txt (numpy, pytest and klayout, the packages that the project imports) with a Python of
+3.12 or newer (PYTHON_BASE, /usr/bin/python3 by default), build the co-simulated logic from rtl/ and
+draw the LC chain into build/layout/. The project needs `signoff`, its sign-off tool, on the PATH,
+together with ngspice with the d_cosim code model, Icarus Verilog, Yosys with read_slang, and the
+SKY130 PDK under PDK_ROOT. `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that all that failed stands on the pending list. `make run` ends with a make
+error while any row at tt is missed, after it has printed the figures.
 
-.ci/run installs Python packages into .venv (requirements.txt: numpy and pytest, the packages that the
-project imports so far; scipy comes with the health tests) and runs `make test`. The datasheet plots
+.ci/run installs the Debian packages that the build needs and runs `make test`. The datasheet plots
 need matplotlib (doc/requirements.txt).
 
 ## Layout of the project
@@ -81,11 +98,12 @@ need matplotlib (doc/requirements.txt).
 | path | contents |
 | --- | --- |
 | cells/ | the five analog blocks, one SPICE subcircuit each |
+| layout/ | klayout.db script of the LC chain |
 | top/enkjit_top.spice | the macro: blocks, kit cells at the edge of the logic, d_cosim instance |
 | rtl/ | timing generator (enkjit_timing.sv, enkjit_count.sv) |
 | model/ | real-number model around the same RTL |
-| enkjit/ | measurement code, model driver, tester procedure, top bench, leakage |
-| benches/ | signoff benches (top, off, bias, sampler) and block decks |
-| signoff/ | the configuration, the locked limits and the pending list |
+| enkjit/ | measurement code, block runs, model driver, tester procedure, top and drift benches, leakage |
+| benches/ | signoff benches, the whole-circuit deck (benches/top/whole.sp) and block decks |
+| signoff/ | the configurations (enkjit, lcchain), the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures |
-| tests/ | pytest cases; inputs in tests/cases/ |
+| tests/ | pytest cases; inputs in tests/cases/, planted faults in tests/faults/ |
