@@ -41,8 +41,8 @@ Runs of the bias bench and of the fast ring's block deck with the bias cell, one
      - 805
      - 0.24
    * - ff, 1.62 V, 85 C, high R and C
-     -
-     -
+     - 62.8
+     - 100.8
      - 622
      - 0.11
 
