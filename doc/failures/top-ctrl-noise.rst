@@ -10,3 +10,11 @@ A timing deviation of ctrl enters the gain as the term a of the gain equation. A
 As a first attempt a low-pass filter (20 kohm of high-resistance poly and a 0.85 pF MOS capacitor on each bias input) was put in front of the counter rings, the chain and the fast ring, to keep the kicks of one block off the sources of another.
 A scratch run of the whole circuit at fast_hot still gave 31 ps, so the shared bias lines are not the main path, and the filter was taken out again.
 The row ctrl_rms stays on the pending list.
+
+The cause was then found in the counter timing's memory of earlier periods, which the bias lines
+shared by every block carried (design review, case 12), and not in noise. A scratch whole-circuit
+run at tt with the first-round blocks, each given its own diode pair and a 0.5 pF kit capacitor on
+each line and fed by its own line currents, read ctrl_rms_ps 3.0 and a history slope of 0.006
+(standard error 0.002) on the history-probe cycles, with the period-tracking logic. The revised
+macro (bias cell with line currents, drawn chain, counter ring candidate Z2) read 2.7 ps at tt and
+at fast_hot in the integration runs of the top bench.
