@@ -46,9 +46,11 @@ the case stands on the pending list.
      - A fixed width of 12 codes leaves about 2.5 codes of window, and the model lacks the
        interface delay from clk to ctrl.
      - blocks dbug_window at fast_hot
-     - Width 14. d_cosim's delay, every bridge delay and every dac ramp are set. The model takes
-       the clk, ctrl, run, tick and out delays from block runs at the same corner.
-     - top bench prints window_codes and code_margin_ns at each corner
+     - With period tracking (cases 13 and 16) the width is 16 ticks, counted on the other
+       path's ring. d_cosim's delay, every bridge delay and every dac ramp are set. The model
+       takes the clk, ctrl, mode, enter, run, tick and out delays from block runs at the same
+       corner.
+     - rows window_codes and window_codes_mismatch; the top bench prints code_margin_ns
    * - 5
      - With a clk period that holds a whole number of fast-ring periods every sample lands on
        the same ring phase, so minority_bits shows the beat and not the jitter.
@@ -80,17 +82,16 @@ the case stands on the pending list.
    * - 9
      - The whole-circuit run takes 25 to 60 min on one thread.
      - blocks every top row by time-out
-     - 3.6 us simulated, minutes = 60, ctrl_rms_ps printed beside the gain.
-     - the top bench prints its CPU time as cpu_min. In the CI run of commit a96102a it was
-       17.8 min at tt, 16.5 min at slow_cold, 19.0 min at fast_hot and 17.7 to 18.4 min for the
-       mismatch samples, one thread each, so no cut was needed
+     - The run is 5.25 us with 20 history-probe periods. With the extracted chain and the faster
+       fast ring it takes about 45 min of CPU, above the 30 min aim, so the top bench is given
+       90 min.
+     - the top bench prints cpu_min; the aim stands on the pending list (top_cpu_time)
    * - 10
      - CI as a whole misses its 30 min aim.
-     - costs margin
-     - The whole-circuit runs start together, one thread each. The chain fault is aimed at the
-       chain's own row.
-     - CI log time: 28 min for the CI run of commit a96102a, with the eight whole-circuit runs
-       started together on 8 cores
+     - costs margin, hard limit at risk
+     - The whole-circuit runs start together, one thread each. The chain's fault is caught by
+       the chain's own row in its own configuration.
+     - CI log time, recorded in the README with the run
    * - 11
      - The model's code cannot see the even and odd skew of a mismatched die.
      - costs margin
