@@ -81,152 +81,151 @@ warm-up.
 Figures
 -------
 
-All figures are from `signoff run signoff/enkjit.toml` in .ci/run, commit a96102a. Every row is on the schematics.
+The whole-circuit figures below are from the integration runs of the top bench (`signoff sim` at
+each corner on a scratch configuration over the blocks of this revision, with a warm-up of five
+clk periods where the logic now waits eight, and without ngspice's hsa compatibility mode, which
+the bench now uses). The LC chain is its extracted netlist in every run. The CI run of the final
+commit had not finished when this page was written.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - tt
-     - slow_cold
      - fast_hot
      - limit or budget
+     - source
    * - gain
-     - 5.19
-     - 10.2
-     - 10.4
-     - at least 3.0 (extracted)
+     - 6.04
+     - 6.36
+     - at least 3.0; stretch 5 at tt
+     - extracted
    * - dbug_misses (cycles)
      - 0
      - 0
      - 0
-     - 0
+     - extracted
    * - minority_bits
-     - 20
-     - 20
-     - 21
+     - 24
+     - 17
      - at least 10
+     - extracted
    * - wakeup_us
-     - 0.725
-     - 0.726
-     - 0.725
+     - 0.975
+     - 1.225
      - at most 1.5
+     - extracted
    * - active_ua
-     - 141.5
-     - 88.8
-     - 198.7
+     - 126.9
+     - 202.8
      - at most 220 at tt
-   * - model_gain (model)
-     - 7.02
-     - 7.05
-     - 5.97
-     -
-   * - model_error_pct
-     - 35.3
-     - 30.8
-     - 42.5
-     - at most 15 at tt
-   * - x from the chain's mid-flight runs
-     - 5.34
-     - 5.36
-     - 4.61
-     - 3.0 or more
-   * - tc_ns, counter period
-     - 1.98
-     - 3.16
-     - 1.36
-     - 1.5 to 2.7
-   * - cstart, cend
-     - 28, 42
-     - 17, 31
-     - 40, 54
-     -
-   * - window_codes
-     - 3
-     - 1
-     - 4
-     - about 3
-   * - code_margin_ns
-     - 1.98
-     - 0
-     - 1.36
-     -
+     - extracted
    * - ctrl_rms_ps
-     - 8.6
-     - 7.2
-     - 33.6
-     - 4 or less
+     - 2.75
+     - 2.73
+     - at most 4
+     - extracted
+   * - ctrl_history (standard error)
+     - 0.0055 (0.0045)
+     - 0.0076 (0.0015)
+     - at most 0.05
+     - extracted
+   * - fall_after_exit_ns, fall_before_entry_ns
+     - 12.3, 20.2
+     - 11.2, 16.0
+     - at least 2 and 5
+     - extracted
    * - parity_skew_ps
-     - -2.3
-     - 876
-     - -443
+     - 0.5
+     - -0.8
      -
-   * - ring_fraction
-     - 0.49
-     - 0.11
-     - 0.12
-     - near 0.5
-   * - top bench CPU (min)
-     - 17.8
-     - 16.5
-     - 19.0
-     - 30 aim, 60 allowed
-   * - bias start_ns
-     - 235
-     - 257
-     - 220
-     - at most 500
-   * - bias iref_ua
-     - 4.99
-     - 3.87
-     - 6.60
+     - extracted
+   * - model_gain (silent model, two-point x)
+     - 6.50
+     - 6.02
+     - within 15% at tt
+     - model
+   * - model_gain with the chain's slope at the code
+     - 4.09
+     - 7.83
      -
-   * - bias_ua
-     - 9.99
-     - 7.78
-     - 13.2
+     - model
+   * - x (chain block run, 0.3 and 0.6 of the flight)
+     - 4.98
+     - 4.64
+     - 3.0 or more
+     - extracted
+   * - L_f (clk to out, fast mode)
+     - 6.80 ns
+     - 7.19 ns
+     - 6 to 11 ns
+     - extracted
+   * - Tc, counter period
+     - 1.61 ns
+     - 1.89 ns
      -
-   * - sampler dead_zone_ps
-     - 5
-     - 5
-     - 5
-     - under 20
-   * - sampler offset_ps
-     - -46
-     - -76
-     - -34
+     - schematic
+   * - L_f / Tc
+     - 4.22
+     - 3.80
+     - within 10% of tt
+     - extracted and schematic
+   * - N, ticks in one clk period (model)
+     - 31
+     - 26
      -
-   * - sampler_ua
-     - 0.99
-     - 0.84
-     - 1.27
-     -
-   * - power-down current_na (off)
-     - 4.5
-     -
-     -
-     - at most 100 at tt
+     - model
+   * - window_codes, cstart, cend
+     - 3, 2, 18
+     - 4, 2, 18
+     - at least 3
+     - model
+   * - fast ring
+     - 548 MHz
+     - 879 MHz
+     - 300 MHz or more
+     - schematic
+   * - bias start_ns, settle_ns
+     - 56, 87
+     - 53, 127
+     - 500, 340
+     - schematic
 
-Mismatch samples at tt (five fixed seeds, each with its own tester code) gave gains of 7.77,
-1.05, 3.33, 8.01 and 6.58, and dbug misses of 0, 0, 25, 0 and 0 cycles. The power-down figure
-is the worst of enable held low and enable dropped from operation at four phases of clk, read
-2 us later, with 0.40 nA of Liberty leakage of the 180 synthesised cells of the timing logic
-added. slow_cold leaves a window of one code only.
+At slow_cold the chain gave L_f of 8.10 ns and x of 4.30, the counter ring Tc of 2.22 ns (L_f/Tc
+of 3.65, 13% below tt), the fast ring 326 MHz, the bias start 54 ns and settling 176 ns, and the
+model's sweep a window of 4 codes. The whole circuit did not run its gain cycles there: the two
+ring counts of the period measurement agreed only about 2.0 us after enable, so the first measured
+cycles had no ctrl and the top bench stopped without figures. Over five mismatch samples of the
+bias bench at slow_cold the local lines settled in 244 ns to 328 ns.
+
+The drift bench on the model (tt process, code 2 found at 1.8 V and 27 C) read 2'b10 on every
+cycle at 1.62 V, 1.98 V, -20 C and 85 C, where the logic measured 34, 25, 30 and 30 ticks in a
+clk period.
+
+The LC chain's own configuration (signoff/lcchain.toml, extracted chain, 2.5 uA lines from the
+bench) gives x of 4.69, 4.45 and 3.38 at tt, slow_cold and fast_hot, and L_f of 7.62 ns at tt.
+DRC is clean in KLayout's and Magic's rules, LVS matches 70 devices and 10 ports, the area is
+1718 um2 (62.2 um by 27.7 um) and the wiring capacitance 177 fF.
 
 Notes on the figures:
 
 - gain is the rms of the out period deviations over that of the clk period deviations on the same
   50 cycles, each taken from the mean of its own parity. The clk is 53 seeded periods of 50 ns
-  with 20 ps rms Gaussian jitter (seed 20261222).
+  with 20 ps rms Gaussian jitter (seed 20261222), followed by 20 history-probe periods of
+  50 ns +- 0.5 ns (seed 20261223).
 - minority_bits shows that the sampler follows the ring, not how much entropy a bit holds.
-- The transistor gain carries a timing noise on ctrl (ctrl_rms_ps) that the silent model does
-  not. It accounts for the gain of 10.4 at fast_hot, but not for the 10.2 at slow_cold, where
-  the model gives 7.1. Both the noise and the model match are listed as unmet.
+- The chain's latency falls along a staircase of two stage delays against the switch time, so
+  the gain depends on where in a stage the code puts ctrl (doc/failures/lcchain-slope-ripple.rst).
 - active_ua is the mean supply current of the analog blocks over the measured cycles. Logic power
   from the routed netlist is not available yet.
 
 Plots
 -----
+
+.. image:: lcchain_layout.png
+
+The drawn LC chain: identical stage tiles in one orientation with a dummy at each end, the ctrl
+and bias rails along the row, and the two line capacitors above and below (layout/lcchain.py).
 
 .. image:: gain_tt.png
 
@@ -237,3 +236,5 @@ Output against input period deviation at tt, 50 cycles of the top bench's run.
 Out rise against ctrl rise, both after the clk edge, at tt. The slope is 1 - x.
 
 The two PNG files are generated by doc/plots.py (``make plots``) from the top bench's tt run.
+They are still those of the first revision's CI run (commit a96102a) and have not been made again
+for this revision.

@@ -44,35 +44,36 @@ loads.
 
 ## Results
 
-Figures at typical (tt, 1.8 V, 27 C). Every analog block is on its schematic with estimated wire
-loads; no block is drawn yet, so no figure comes from an extracted layout. The full list over
-corners is in the datasheet (doc/datasheet.rst).
+Figures at typical (tt, 1.8 V, 27 C) and at fast_hot come from the integration runs of the top
+bench: `signoff sim` of the top bench at each corner on a scratch configuration, over the blocks of
+this revision before its last two changes (the warm-up was five clk periods, now eight, and the
+bench's own simulations ran without ngspice's hsa compatibility mode, which signoff's decks use and
+which the bench now uses too). "extracted" means the LC chain's extracted netlist with the other
+blocks on their schematics, and the timing logic co-simulated in Icarus through d_cosim. The full
+list is in the datasheet (doc/datasheet.rst). The CI run of the final commit had not finished when
+these figures were written, so none of them is from CI.
 
-Source of every figure: `signoff run signoff/enkjit.toml` in .ci/run, commit a96102a, on a clean clone. "schematic" means the five analog blocks on
-their schematics in ngspice, with the timing logic co-simulated in Icarus through d_cosim.
+| figure | tt | fast_hot | limit | source |
+| --- | --- | --- | --- | --- |
+| jitter gain (top.gain) | 6.04 | 6.36 | at least 3.0, extracted; stretch 5 at tt | extracted, bench top |
+| dbug misses in the gain run | 0 | 0 | 0 | extracted, bench top |
+| minority bits among valid bits | 24 of 50 | 17 of 50 | at least 10 | extracted, bench top |
+| wake-up, enable to first bit_valid | 0.98 us | 1.23 us | at most 1.5 us | extracted, bench top |
+| active current, analog blocks | 126.9 uA | 202.8 uA | at most 220 uA at tt | extracted, bench top |
+| ctrl_rms_ps | 2.7 | 2.7 | at most 4 (project) | extracted, bench top |
+| ctrl_history (standard error) | 0.0055 (0.0045) | 0.0076 (0.0015) | at most 0.05 (project) | extracted, bench top |
+| fall after exit, before entry | 12.3 ns, 20.2 ns | 11.2 ns, 16.0 ns | 2 ns and 5 ns (project) | extracted, bench top |
+| model gain, silent | 6.50 (7.6% high) | 6.02 | within 15% at tt | model on block runs |
+| window, code (cstart, cend) | 3 codes, 2, 18 | 4 codes, 2, 18 | at least 3 codes (project) | model on block runs |
+| code drift, tt process | 0 cycles missed at 1.62 V, 1.98 V, -20 C, 85 C | | 0 (project) | model on block runs, drift bench |
+| LC chain x, L_f | 4.69, 7.62 ns | 3.38 | x at least 3.0 (project) | extracted, lcchain bench |
 
-| figure | tt | limit | source |
-| --- | --- | --- | --- |
-| jitter gain (top.gain) | 5.19 | at least 3.0, extracted | schematic, bench top |
-| dbug misses in the gain run | 0 cycles | 0 | schematic, bench top |
-| minority bits among valid bits | 20 of 50 | at least 10 | schematic, bench top |
-| wake-up, enable to first bit_valid | 0.73 us | at most 1.5 us | schematic, bench top |
-| active current, analog blocks | 141.5 uA | at most 220 uA | schematic, bench top |
-| power-down current, clk running | 4.5 nA (4.1 transistors, 0.40 logic leakage from Liberty) | at most 100 nA | schematic and Liberty, bench off |
-| bias start-up | 235 ns | at most 500 ns | schematic, bench bias |
-| sampler dead zone | 5 ps (one step) | under 20 ps (project's row) | schematic, bench sampler |
-| model gain | 7.02 (35% from the transistors) | within 15% | model on block runs, bench top |
-| tester code (cstart, cend) | 28, 42, window of 3 codes | | model on block runs, bench top |
-| CPU time of the top bench | 17.8 min | 30 min aim, 60 min allowed | bench top |
-
-At slow_cold and fast_hot the gain reads 10.2 and 10.4, dbug reads 2'b10 on every cycle, and the
-wake-up is 0.73 us. Over five mismatch samples at tt the gain runs from 1.05 to 8.0, and one sample
-misses the window on 25 cycles. The transistor gain carries a timing noise on ctrl (ctrl_rms_ps,
-8.6 ps at tt and 34 ps at fast_hot) that the silent model does not. It accounts for the high gain at
-fast_hot but not for the one at slow_cold, and the model match is not met.
-
-Rows that are not met or not built yet are listed in signoff/pending, with their reasons, and CI
-prints that list.
+At slow_cold the two ring counts of the period measurement agreed only about 2.0 us after enable,
+so the gain run's first cycles had no ctrl and the top bench stopped without figures there. The
+cause is in the counter ring's sampled source gates, which settle slowly while both rings run for
+the measurement. The chain's latency against the switch time also falls along a staircase of two
+stage delays, so the gain depends on where in a stage the code puts ctrl. Both stand on the
+pending list (signoff/pending), which CI prints, with every row that is not met or not built.
 
 ## Commands
 
