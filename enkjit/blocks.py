@@ -1,6 +1,5 @@
 """Block runs of the chain and the rings, and the model's delays taken from them."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -95,11 +94,7 @@ def chain_timing(chain, ring):
 
 
 def main():
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except (KeyError, ValueError) as error:
-        raise spice.SimulationError(f"signoff environment is missing: {error}") from None
+    vdd, folder = spice.corner()
     chain, ring, fast = run_all(vdd, folder)
     _, x = chain_timing(chain, ring)
     figures = {

@@ -16,6 +16,16 @@ class SimulationError(RuntimeError):
     """An ngspice run that failed or did not print what was asked of it."""
 
 
+def corner():
+    """Supply and run folder that signoff gives a command bench."""
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"signoff environment is missing: {error}") from None
+    return vdd, folder
+
+
 def header_lines():
     """Model header and cell netlist that signoff hands a command bench."""
     lines = []

@@ -31,15 +31,6 @@ PROBE_PERIODS = 20
 MAX_LATENCY = 45e-9
 
 
-def corner():
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except (KeyError, ValueError) as error:
-        raise spice.SimulationError(f"signoff environment is missing: {error}") from None
-    return vdd, folder
-
-
 def clock():
     """clk rises: plain periods to wake, the seeded jittered periods, then the probe periods."""
     first = ENABLE_AT + 25e-9
@@ -247,7 +238,7 @@ def arguments(argv):
 
 def main(argv=None):
     options = arguments(argv)
-    vdd, folder = corner()
+    vdd, folder = spice.corner()
     folder.mkdir(parents=True, exist_ok=True)
     begun = time.process_time()
 

@@ -60,3 +60,15 @@ def test_repeated_time_point_keeps_the_later_value(cases):
     columns = spice.read_columns(cases / "wrdata_repeated_time.txt", ["time", "v(clk)"])
     assert list(columns["time"]) == [0.0, 1e-9, 2e-9]
     assert list(columns["v(clk)"]) == [0.0, 0.9, 1.8]
+
+
+def test_corner_from_the_signoff_environment(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert spice.corner() == (1.62, tmp_path)
+    monkeypatch.setenv("SIGNOFF_VDD", "low")
+    with pytest.raises(spice.SimulationError):
+        spice.corner()
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(spice.SimulationError):
+        spice.corner()
