@@ -34,67 +34,76 @@ xmkn gob ngate gob vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.
 * source gate lines and their switches
 xmspn pbias hold pgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmspp pbias late pgate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmsnn nbias hold ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsnn nbias hold ngate vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the n line sits near 0.77 v at slow_cold, where a minimum switch left ngate 17 mv low after 450 ns of rest (wake deck); 1.5 um closes it within the settle periods
+xmsnp nbias late ngate vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the pfet half of the n line's switch, as the p line has one; its injection opposes the nfet's
 xcsp pgate vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcsn ngate vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 cwsp pgate vss 3f
 cwsn ngate vss 3f
 
 * stage 0
-xm0ps up0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm0pf uf0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+* The sources of every stage are 1.045 times the chain's scaled sizes: the rest clamps added about 7% of
+* load and moved Tc at tt from 1.61 ns to 1.72 ns (ring block run of the top bench), and the wider sources
+* bring it back to 1.61 ns, where the codes and N of the timing logic were set.
+xm0ps up0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.149 l=1 ad=0.3332 as=0.3332 pd=2.878 ps=2.878
+xm0pf uf0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.448 l=1 ad=0.9999 as=0.9999 pd=7.476 ps=7.476
 xm0pw up0 vss uf0 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xm0p g0 g4 up0 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm0r g0 go up0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm0w g0 go x0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm0n x0 g4 dn0 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm0nw dn0 vdd df0 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-xm0nf df0 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xm0ns dn0 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xm0nf df0 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.724 l=1 ad=0.5 as=0.5 pd=4.028 ps=4.028
+xm0ns dn0 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.575 l=1 ad=0.1667 as=0.1667 pd=1.73 ps=1.73
+xm0c g0 go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum rest clamp, high while go is low: with enable low the sources are off and the node would float
 cw0 g0 vss 1.3f
 
 * stage 1
-xm1ps up1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm1pf uf1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xm1ps up1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.149 l=1 ad=0.3332 as=0.3332 pd=2.878 ps=2.878
+xm1pf uf1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.448 l=1 ad=0.9999 as=0.9999 pd=7.476 ps=7.476
 xm1pw up1 vss uf1 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xm1p g1 g0 up1 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1n g1 g0 dn1 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm1nw dn1 vdd df1 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-xm1nf df1 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xm1ns dn1 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xm1nf df1 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.724 l=1 ad=0.5 as=0.5 pd=4.028 ps=4.028
+xm1ns dn1 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.575 l=1 ad=0.1667 as=0.1667 pd=1.73 ps=1.73
+xm1c g1 gob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum rest clamp, low while go is low: with enable low the sources are off and the node would float
 cw1 g1 vss 1.3f
 
 * stage 2
-xm2ps up2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm2pf uf2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xm2ps up2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.149 l=1 ad=0.3332 as=0.3332 pd=2.878 ps=2.878
+xm2pf uf2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.448 l=1 ad=0.9999 as=0.9999 pd=7.476 ps=7.476
 xm2pw up2 vss uf2 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xm2p g2 g1 up2 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2n g2 g1 dn2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm2nw dn2 vdd df2 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-xm2nf df2 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xm2ns dn2 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xm2nf df2 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.724 l=1 ad=0.5 as=0.5 pd=4.028 ps=4.028
+xm2ns dn2 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.575 l=1 ad=0.1667 as=0.1667 pd=1.73 ps=1.73
+xm2c g2 go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum rest clamp, high while go is low: with enable low the sources are off and the node would float
 cw2 g2 vss 1.3f
 
 * stage 3
-xm3ps up3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm3pf uf3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xm3ps up3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.149 l=1 ad=0.3332 as=0.3332 pd=2.878 ps=2.878
+xm3pf uf3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.448 l=1 ad=0.9999 as=0.9999 pd=7.476 ps=7.476
 xm3pw up3 vss uf3 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xm3p g3 g2 up3 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3n g3 g2 dn3 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm3nw dn3 vdd df3 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-xm3nf df3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xm3ns dn3 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xm3nf df3 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.724 l=1 ad=0.5 as=0.5 pd=4.028 ps=4.028
+xm3ns dn3 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.575 l=1 ad=0.1667 as=0.1667 pd=1.73 ps=1.73
+xm3c g3 gob vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum rest clamp, low while go is low: with enable low the sources are off and the node would float
 cw3 g3 vss 1.3f
 
 * stage 4
-xm4ps up4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xm4pf uf4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xm4ps up4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1.149 l=1 ad=0.3332 as=0.3332 pd=2.878 ps=2.878
+xm4pf uf4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.448 l=1 ad=0.9999 as=0.9999 pd=7.476 ps=7.476
 xm4pw up4 vss uf4 vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xm4p g4 g3 up4 vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4n g4 g3 dn4 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4nw dn4 vdd df4 vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-xm4nf df4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
-xm4ns dn4 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xm4nf df4 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.724 l=1 ad=0.5 as=0.5 pd=4.028 ps=4.028
+xm4ns dn4 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.575 l=1 ad=0.1667 as=0.1667 pd=1.73 ps=1.73
+xm4c g4 go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum rest clamp, high while go is low: with enable low the sources are off and the node would float
 cw4 g4 vss 1.3f
 
 * phase readers

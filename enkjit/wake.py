@@ -1,0 +1,72 @@
+"""Tick counts of the counter rings per measurement window, from the wake deck's wake.txt.
+
+Run as the cntring_wake bench's post script in $SIGNOFF_DIR. Prints, for each window k, the two
+counts and the source gates of the even ring against its lines at the window's end, then the
+window in which the timing logic would leave warm-up (two sums in a row within one tick).
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FIRST_NS = 475.0
+ON_NS = 200.0
+ROUND_NS = 250.0
+WINDOWS = 7
+
+
+def rising(t, v, threshold):
+    high = v > threshold
+    return t[np.nonzero(~high[:-1] & high[1:])[0] + 1]
+
+
+def windows(data, vdd):
+    """Per window: the two counts and the even ring's source gates against their lines, in mV."""
+    if data.ndim != 2 or data.shape[1] != 12:
+        raise ValueError("wake data does not hold six wrdata columns")
+    t = data[:, 0]
+    ticks_e = rising(t, data[:, 1], vdd / 2)
+    ticks_o = rising(t, data[:, 3], vdd / 2)
+    rows = []
+    for k in range(WINDOWS):
+        start = (FIRST_NS + ROUND_NS * k) * 1e-9
+        stop = start + ON_NS * 1e-9
+        # ticks that the run's fall lets through within its 1 ns buffer delay still count
+        count_e = int(np.sum((ticks_e > start) & (ticks_e < stop + 1e-9)))
+        count_o = int(np.sum((ticks_o > start) & (ticks_o < stop + 1e-9)))
+        at = np.searchsorted(t, stop) - 1
+        rows.append((count_e, count_o, (data[at, 5] - data[at, 9]) * 1e3,
+                     (data[at, 7] - data[at, 11]) * 1e3))
+    return rows
+
+
+def agreed_window(rows):
+    """First window whose sum is within one tick of the window before, or None."""
+    sums = [row[0] + row[1] for row in rows]
+    return next((k for k in range(1, len(sums)) if abs(sums[k] - sums[k - 1]) <= 1), None)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    rows = windows(np.loadtxt(folder / "wake.txt", ndmin=2), vdd)
+    for k, (count_e, count_o, pgate, ngate) in enumerate(rows):
+        print(f"count_e_{k} = {count_e}")
+        print(f"count_o_{k} = {count_o}")
+        print(f"pgate_offset_mv_{k} = {pgate:.4g}")
+        print(f"ngate_offset_mv_{k} = {ngate:.4g}")
+    agreed = agreed_window(rows)
+    if agreed is None:
+        print("wake: no two windows in a row agree within one tick", file=sys.stderr)
+        sys.exit(1)
+    print(f"agreed_window = {agreed}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, KeyError, ValueError) as error:
+        print(f"wake: {error}", file=sys.stderr)
+        sys.exit(1)
