@@ -81,131 +81,230 @@ warm-up.
 Figures
 -------
 
-The whole-circuit figures below are from the integration runs of the top bench (`signoff sim` at
-each corner on a scratch configuration over the blocks of this revision, with a warm-up of five
-clk periods where the logic now waits eight, and without ngspice's hsa compatibility mode, which
-the bench now uses). The LC chain is its extracted netlist in every run. The CI run of the final
-commit had not finished when this page was written.
+Every figure on this page is from the CI run of commit db63a9d (`.ci/run` in a clean clone with
+an empty HOME, 75 min of wall time on eight cores), unless a line names another run. The LC chain
+is its extracted netlist in every whole-circuit run.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - tt
+     - slow_cold
      - fast_hot
      - limit or budget
      - source
    * - gain
-     - 6.04
-     - 6.36
+     - 4.98
+     - 6.44
+     - 7.01
      - at least 3.0; stretch 5 at tt
      - extracted
    * - dbug_misses (cycles)
      - 0
      - 0
      - 0
+     - 0
      - extracted
-   * - minority_bits
-     - 24
-     - 17
+   * - minority_bits (of valid_bits)
+     - 21 of 50
+     - 23 of 50
+     - 25 of 50
      - at least 10
      - extracted
    * - wakeup_us
-     - 0.975
-     - 1.225
+     - 1.125
+     - 1.125
+     - 1.125
      - at most 1.5
      - extracted
    * - active_ua
-     - 126.9
-     - 202.8
+     - 126.1
+     - 80.5
+     - 202.1
      - at most 220 at tt
      - extracted
    * - ctrl_rms_ps
-     - 2.75
-     - 2.73
+     - 2.87
+     - 2.76
+     - 2.89
      - at most 4
      - extracted
    * - ctrl_history (standard error)
-     - 0.0055 (0.0045)
-     - 0.0076 (0.0015)
+     - 0.0041 (0.0020)
+     - 0.0104 (0.0003)
+     - 0.0070 (0.0040)
      - at most 0.05
      - extracted
    * - fall_after_exit_ns, fall_before_entry_ns
-     - 12.3, 20.2
-     - 11.2, 16.0
+     - 12.7, 20.1
+     - 13.0, 13.5
+     - 15.9, 16.5
      - at least 2 and 5
      - extracted
    * - parity_skew_ps
-     - 0.5
-     - -0.8
+     - -1.2
+     - 1.9
+     - -0.1
      -
      - extracted
    * - model_gain (silent model, two-point x)
-     - 6.50
+     - 6.50 (30.5% high)
+     - 5.83
      - 6.02
      - within 15% at tt
      - model
    * - model_gain with the chain's slope at the code
-     - 4.09
-     - 7.83
+     - 4.00
+     - 6.23
+     - 5.43
      -
      - model
    * - x (chain block run, 0.3 and 0.6 of the flight)
      - 4.98
+     - 4.51
      - 4.64
      - 3.0 or more
      - extracted
+   * - x_local (chain block run at the code)
+     - 3.23
+     - 4.79
+     - 4.23
+     -
+     - extracted
    * - L_f (clk to out, fast mode)
      - 6.80 ns
-     - 7.19 ns
+     - 8.04 ns
+     - 7.18 ns
      - 6 to 11 ns
      - extracted
    * - Tc, counter period
      - 1.61 ns
-     - 1.89 ns
+     - 1.93 ns
+     - 1.85 ns
      -
      - schematic
    * - L_f / Tc
-     - 4.22
-     - 3.80
+     - 4.23
+     - 4.16 (-1.6%)
+     - 3.89 (-8.0%)
      - within 10% of tt
      - extracted and schematic
    * - N, ticks in one clk period (model)
      - 31
-     - 26
+     - 25
+     - 27
      -
      - model
    * - window_codes, cstart, cend
      - 3, 2, 18
      - 4, 2, 18
+     - 3, 2, 18
      - at least 3
      - model
    * - fast ring
      - 548 MHz
+     - 326 MHz
      - 879 MHz
      - 300 MHz or more
      - schematic
    * - bias start_ns, settle_ns
      - 56, 87
+     - 54, 176
      - 53, 127
      - 500, 340
      - schematic
+   * - sampler dead zone
+     - 5 ps
+     - 5 ps
+     - 5 ps
+     - at most 20 ps
+     - schematic
+   * - code drift misses (1.62 V, 1.98 V, -20 C, 85 C)
+     - 0 (code 2)
+     - 0 (code 3)
+     - 0 (code 2)
+     - 0
+     - model
+   * - whole-circuit CPU time
+     - 53.1 min
+     - 51.6 min
+     - 53.9 min
+     - 30 min aim
+     - one thread
 
-At slow_cold the chain gave L_f of 8.10 ns and x of 4.30, the counter ring Tc of 2.22 ns (L_f/Tc
-of 3.65, 13% below tt), the fast ring 326 MHz, the bias start 54 ns and settling 176 ns, and the
-model's sweep a window of 4 codes. The whole circuit did not run its gain cycles there: the two
-ring counts of the period measurement agreed only about 2.0 us after enable, so the first measured
-cycles had no ctrl and the top bench stopped without figures. Over five mismatch samples of the
-bias bench at slow_cold the local lines settled in 244 ns to 328 ns.
+Mismatch samples at tt (five fixed seeds, each with its own tester code):
 
-The drift bench on the model (tt process, code 2 found at 1.8 V and 27 C) read 2'b10 on every
-cycle at 1.62 V, 1.98 V, -20 C and 85 C, where the logic measured 34, 25, 30 and 30 ticks in a
-clk period.
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - gain
+     - dbug misses
+     - parity skew
+     - fall after exit
+     - x_local
+     - Tc
+     - code
+   * - 1
+     - 4.86
+     - 0
+     - -0.90 ns
+     - 13.7 ns
+     - 6.64
+     - 1.79 ns
+     - 2
+   * - 2
+     - 2.29
+     - 0
+     - 5.32 ns
+     - 4.9 ns
+     - 2.57
+     - 1.88 ns
+     - 3
+   * - 3
+     - 2.58
+     - 0
+     - 2.09 ns
+     - 7.8 ns
+     - 6.56
+     - 1.49 ns
+     - 2
+   * - 4
+     - 2.41
+     - 25
+     - 5.05 ns
+     - -20.1 ns
+     - 2.42
+     - 1.57 ns
+     - 3
+   * - 5
+     - 5.94
+     - 0
+     - -4.69 ns
+     - 5.4 ns
+     - 3.12
+     - 1.61 ns
+     - 2
+
+Over the samples, ctrl_rms read 2.69 ps to 3.07 ps, ctrl_history 0.0043 to 0.0113, the fall before
+entry 13.2 ns to 20.7 ns, the window 3 or 4 codes, the wake-up 1.125 us, and minority bits 9 to 22
+(sample 4 flags 25 valid bits). jitter_gain_mismatch, dbug_window_mismatch and
+fall_after_exit_mismatch are unmet; the cause is in doc/failures/top-ring-mismatch-skew.rst.
+
+The power-down current is 7.6 nA at tt: 6.7 nA of the analog blocks at worst over enable held low
+and four phases of enable falling (off bench), and 1.0 nA of library leakage of the synthesised
+logic.
+
+The drift bench on the model finds the code at 1.8 V and 27 C and reads 2'b10 on every cycle at
+1.62 V, 1.98 V, -20 C and 85 C with it, at the tt, slow_cold and fast_hot processes; the logic
+measured 34, 25, 30 and 30 ticks in a clk period at tt.
 
 The LC chain's own configuration (signoff/lcchain.toml, extracted chain, 2.5 uA lines from the
-bench) gives x of 4.69, 4.45 and 3.38 at tt, slow_cold and fast_hot, and L_f of 7.62 ns at tt.
-DRC is clean in KLayout's and Magic's rules, LVS matches 70 devices and 10 ports, the area is
-1718 um2 (62.2 um by 27.7 um) and the wiring capacitance 177 fF.
+bench, same CI run) gives x of 4.69, 4.45 and 3.38 at tt, slow_cold and fast_hot, and L_f of
+7.62 ns at tt. DRC is clean in KLayout's and Magic's rules, LVS matches, the area is 1718 um2
+(62.2 um by 27.7 um) and the wiring capacitance 177 fF (figures of the chain's designer runs,
+unchanged layout).
 
 Notes on the figures:
 
@@ -215,7 +314,12 @@ Notes on the figures:
   50 ns +- 0.5 ns (seed 20261223).
 - minority_bits shows that the sampler follows the ring, not how much entropy a bit holds.
 - The chain's latency falls along a staircase of two stage delays against the switch time, so
-  the gain depends on where in a stage the code puts ctrl (doc/failures/lcchain-slope-ripple.rst).
+  the gain depends on where in a stage the code puts ctrl (doc/failures/lcchain-slope-ripple.rst):
+  x_local, the chain's slope at the code, runs from 2.4 to 6.6 over the samples.
+- The wake bench (`signoff sim benches/design.toml cntring_wake`, a design run, not CI), run on
+  the ring before its sources were widened by 4.5%, showed the two rings' counts agreeing in the
+  second window at tt and fast_hot and in the third at slow_cold. The CI run's wake-up of 1.125 us
+  at every corner and sample means that they agreed in the second window everywhere there.
 - active_ua is the mean supply current of the analog blocks over the measured cycles. Logic power
   from the routed netlist is not available yet.
 

@@ -107,8 +107,7 @@ the case stands on the pending list.
      - Every starved block has its own diodes and a kit capacitor on each gate line, fed by its
        own currents from the bias cell. The count is started afresh by each edge.
      - top bench history-probe cycles, rows ctrl_history and ctrl_history_mismatch at every corner
-       and sample; the ring's memory deck (benches/blocks/cntring_memory.sp) and
-       doc/failures/cntring-memory.rst
+       and sample; the ring's own memory deck was not delivered into the project
    * - 13
      - The counter period neither tracked the chain nor held over supply. L_f moved 1.2 times
        over the corners while Tc moved 2.3 times, and Tc moved from 2.32 to 1.64 ns over
@@ -144,7 +143,10 @@ the case stands on the pending list.
      - A whole-tick count per ring parts the two paths by up to a code.
      - costs margin, blocks the mismatch rows on some dies
      - One N for both paths, from the sum of both rings' counts over four clk periods.
-     - parity_skew_ps printed on the mismatch samples; rows window_codes_mismatch and code_drift
+     - parity_skew_ps printed on the mismatch samples; rows window_codes_mismatch and code_drift.
+       The CI run of db63a9d read skews of up to 5.3 ns on the samples: with one N, each path
+       carries its own ring's period error over N + cstart ticks, and three samples missed the
+       gain (doc/failures/top-ring-mismatch-skew.rst, fix planned)
    * - 18
      - The warm-up counted the rings before the local bias lines had settled, so ctrl would land
        early for the whole session.
@@ -174,3 +176,17 @@ the case stands on the pending list.
      - costs gain margin at some codes, and model_match
      - See doc/failures/lcchain-slope-ripple.rst.
      - the lcchain bench takes x as a least-squares slope over ten switch times
+   * - 22
+     - The counter rings' stage nodes floated with enable low: 14848 nA of power-down current in
+       the CI run of b05fdb5.
+     - blocks powerdown_current
+     - A minimum clamp on each stage holds the stopped ring's own state while go is low; the
+       sources were widened by 4.5% to keep Tc.
+     - off bench, row powerdown_current (doc/failures/cntring-powerdown-float.rst)
+   * - 23
+     - The n source gate of each counter ring was sampled through one minimum nfet, which at
+       slow_cold left it 17 mV low, so the counts crept and warm-up ended late.
+     - blocks wake-up at slow_cold
+     - A transmission gate of 1.5 um devices.
+     - wake bench (benches/design.toml cntring_wake) and row wakeup at every corner
+       (doc/failures/cntring-wake-switch.rst)

@@ -13,3 +13,5 @@ The off deck of the CI run, re-run with the clamped ring (scratch run folder, tt
 The clamps load the stage nodes: the ring block run of the top bench read Tc of 1.72 ns at tt, against 1.61 ns before.
 A top bench run in a scratch folder on that ring (tt, extracted chain) chose the same code and read a gain of 3.10 where the CI run of b05fdb5 had passed, because ctrl then fell on another part of the chain's staircase (model gain with the chain's slope at the code 3.34, x_local 2.76; see doc/failures/lcchain-slope-ripple.rst); sample 5 read 2.36.
 The ring's sources were widened by 4.5%, which brings Tc back to 1.61 ns at tt (1.93 ns at slow_cold, 1.85 ns at fast_hot; ring block runs with the top bench's decks in a scratch folder).
+
+The CI run of commit db63a9d in a clean clone read 4.70 nA with enable held low and 6.68 nA at worst after enable dropped (powerdown_current met).

@@ -12,3 +12,5 @@ The p line, near 0.43 V, has a transmission gate and was within 4 mV.
 Fix: the n line's switch is a transmission gate of 1.5 um devices (nfet on hold, pfet on late).
 The wake bench (`signoff sim benches/design.toml cntring_wake`) now reads 97 then 98 ticks a ring at slow_cold, with the n gate within 1.1 mV of its line, and the sums agree in window 2 (window 1 at tt and fast_hot), one round after tt.
 The counts also rose by about 7% at slow_cold, because the ring was running on a low n gate: L_f/Tc moved from 3.65 to 3.92 there.
+
+With the widened sources the CI run of commit db63a9d in a clean clone read a wake-up of 1.13 us at all three corners and every sample.

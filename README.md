@@ -44,36 +44,37 @@ loads.
 
 ## Results
 
-Figures at typical (tt, 1.8 V, 27 C) and at fast_hot come from the integration runs of the top
-bench: `signoff sim` of the top bench at each corner on a scratch configuration, over the blocks of
-this revision before its last two changes (the warm-up was five clk periods, now eight, and the
-bench's own simulations ran without ngspice's hsa compatibility mode, which signoff's decks use and
-which the bench now uses too). "extracted" means the LC chain's extracted netlist with the other
-blocks on their schematics, and the timing logic co-simulated in Icarus through d_cosim. The full
-list is in the datasheet (doc/datasheet.rst). The CI run of the final commit had not finished when
-these figures were written, so none of them is from CI.
+Every figure below is from the CI run of commit db63a9d: `.ci/run` in a clean clone with an empty
+HOME, 75 min of wall time on eight cores. "extracted" means the LC chain's extracted netlist with the
+other blocks on their schematics, and the timing logic co-simulated in Icarus through d_cosim. The
+full list, with the mismatch samples, is in the datasheet (doc/datasheet.rst).
 
-| figure | tt | fast_hot | limit | source |
-| --- | --- | --- | --- | --- |
-| jitter gain (top.gain) | 6.04 | 6.36 | at least 3.0, extracted; stretch 5 at tt | extracted, bench top |
-| dbug misses in the gain run | 0 | 0 | 0 | extracted, bench top |
-| minority bits among valid bits | 24 of 50 | 17 of 50 | at least 10 | extracted, bench top |
-| wake-up, enable to first bit_valid | 0.98 us | 1.23 us | at most 1.5 us | extracted, bench top |
-| active current, analog blocks | 126.9 uA | 202.8 uA | at most 220 uA at tt | extracted, bench top |
-| ctrl_rms_ps | 2.7 | 2.7 | at most 4 (project) | extracted, bench top |
-| ctrl_history (standard error) | 0.0055 (0.0045) | 0.0076 (0.0015) | at most 0.05 (project) | extracted, bench top |
-| fall after exit, before entry | 12.3 ns, 20.2 ns | 11.2 ns, 16.0 ns | 2 ns and 5 ns (project) | extracted, bench top |
-| model gain, silent | 6.50 (7.6% high) | 6.02 | within 15% at tt | model on block runs |
-| window, code (cstart, cend) | 3 codes, 2, 18 | 4 codes, 2, 18 | at least 3 codes (project) | model on block runs |
-| code drift, tt process | 0 cycles missed at 1.62 V, 1.98 V, -20 C, 85 C | | 0 (project) | model on block runs, drift bench |
-| LC chain x, L_f | 4.69, 7.62 ns | 3.38 | x at least 3.0 (project) | extracted, lcchain bench |
+| figure | tt | slow_cold | fast_hot | limit | source |
+| --- | --- | --- | --- | --- | --- |
+| jitter gain (top.gain) | 4.98 | 6.44 | 7.01 | at least 3.0; stretch 5 at tt | extracted, bench top |
+| gain over five mismatch samples at tt | 2.29 to 5.94 | | | at least 3.0 (unmet) | extracted, bench top |
+| dbug misses in the gain run | 0 | 0 | 0 | 0 | extracted, bench top |
+| minority bits among valid bits | 21 of 50 | 23 of 50 | 25 of 50 | at least 10 | extracted, bench top |
+| wake-up, enable to first bit_valid | 1.13 us | 1.13 us | 1.13 us | at most 1.5 us | extracted, bench top |
+| active current, analog blocks | 126.1 uA | 80.5 uA | 202.1 uA | at most 220 uA at tt | extracted, bench top |
+| logic power | not measured | | | stretch row, with the flow bench | |
+| power-down current | 7.6 nA | | | at most 100 nA at tt | schematic, bench off |
+| ctrl_rms_ps | 2.87 | 2.76 | 2.89 | at most 4 (project) | extracted, bench top |
+| ctrl_history | 0.0041 | 0.0104 | 0.0070 | at most 0.05 (project) | extracted, bench top |
+| fall after exit, before entry | 12.7 ns, 20.1 ns | 13.0 ns, 13.5 ns | 15.9 ns, 16.5 ns | 2 ns and 5 ns (project) | extracted, bench top |
+| model gain, silent, two-point x | 6.50 (30.5% high) | 5.83 | 6.02 | within 15% at tt (unmet) | model on block runs |
+| window, code (cstart, cend) | 3 codes, 2, 18 | 4 codes, 2, 18 | 3 codes, 2, 18 | at least 3 codes (project) | model on block runs |
+| code drift, 1.62 V, 1.98 V, -20 C, 85 C | 0 cycles missed | 0 | 0 | 0 (project) | model on block runs, bench drift |
+| LC chain x (lcchain configuration) | 4.69 | 4.45 | 3.38 | at least 3.0 (project) | extracted, lcchain bench |
 
-At slow_cold the two ring counts of the period measurement agreed only about 2.0 us after enable,
-so the gain run's first cycles had no ctrl and the top bench stopped without figures there. The
-cause is in the counter ring's sampled source gates, which settle slowly while both rings run for
-the measurement. The chain's latency against the switch time also falls along a staircase of two
-stage delays, so the gain depends on where in a stage the code puts ctrl. Both stand on the
-pending list (signoff/pending), which CI prints, with every row that is not met or not built.
+Over the five mismatch samples at tt the two counter rings differ in period, and because both
+parity paths count the same measured N on their own rings, one parity's ctrl comes up to 5.3 ns
+after the other's. With the chain's latency falling along a staircase of stage delays against the
+switch time, the code then lands on a local slope of 2.4 to 2.6 in three samples, whose gains are
+2.29 to 2.58; sample 4 also misses dbug on 25 cycles. The same staircase puts the typical gain at
+4.98 where the two-point x predicts 6.50. Both stand on the pending list (signoff/pending), which
+CI prints, with every row that is not met or not built; doc/failures/top-ring-mismatch-skew.rst
+gives the planned fix.
 
 ## Commands
 
