@@ -11,6 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
+from enkjit import spice
+
+COLUMNS = ["time", "v(tick_e_rx)", "v(tick_o_rx)", "v(xringe.pgate)", "v(xringe.ngate)",
+           "v(pringe)", "v(nringe)"]
 FIRST_NS = 475.0
 ON_NS = 200.0
 ROUND_NS = 250.0
@@ -18,17 +22,18 @@ WINDOWS = 7
 
 
 def rising(t, v, threshold):
+    """The first sample above threshold after each rise; the counts take ticks by sample, not interpolated."""
     high = v > threshold
     return t[np.nonzero(~high[:-1] & high[1:])[0] + 1]
 
 
-def windows(data, vdd):
+def windows(columns, vdd):
     """Per window: the two counts and the even ring's source gates against their lines, in mV."""
-    if data.ndim != 2 or data.shape[1] != 12:
-        raise ValueError("wake data does not hold six wrdata columns")
-    t = data[:, 0]
-    ticks_e = rising(t, data[:, 1], vdd / 2)
-    ticks_o = rising(t, data[:, 3], vdd / 2)
+    t = columns["time"]
+    ticks_e = rising(t, columns["v(tick_e_rx)"], vdd / 2)
+    ticks_o = rising(t, columns["v(tick_o_rx)"], vdd / 2)
+    pgate = columns["v(xringe.pgate)"] - columns["v(pringe)"]
+    ngate = columns["v(xringe.ngate)"] - columns["v(nringe)"]
     rows = []
     for k in range(WINDOWS):
         start = (FIRST_NS + ROUND_NS * k) * 1e-9
@@ -37,8 +42,7 @@ def windows(data, vdd):
         count_e = int(np.sum((ticks_e > start) & (ticks_e < stop + 1e-9)))
         count_o = int(np.sum((ticks_o > start) & (ticks_o < stop + 1e-9)))
         at = np.searchsorted(t, stop) - 1
-        rows.append((count_e, count_o, (data[at, 5] - data[at, 9]) * 1e3,
-                     (data[at, 7] - data[at, 11]) * 1e3))
+        rows.append((count_e, count_o, pgate[at] * 1e3, ngate[at] * 1e3))
     return rows
 
 
@@ -51,7 +55,7 @@ def agreed_window(rows):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    rows = windows(np.loadtxt(folder / "wake.txt", ndmin=2), vdd)
+    rows = windows(spice.read_columns(folder / "wake.txt", COLUMNS), vdd)
     for k, (count_e, count_o, pgate, ngate) in enumerate(rows):
         print(f"count_e_{k} = {count_e}")
         print(f"count_o_{k} = {count_o}")
@@ -67,6 +71,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, KeyError, ValueError) as error:
+    except (OSError, KeyError, ValueError, spice.SimulationError) as error:
         print(f"wake: {error}", file=sys.stderr)
         sys.exit(1)

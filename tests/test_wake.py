@@ -9,19 +9,16 @@ def square_wave(t, period):
     return np.where((t % period) < period / 2, 1.8, 0.0)
 
 
-def wake_data(period_e, period_o):
+def wake_columns(period_e, period_o):
     t = np.arange(0.0, 2200e-9, 0.05e-9)
-    data = np.zeros((t.size, 12))
-    data[:, 0::2] = t[:, None]
-    data[:, 1] = square_wave(t, period_e)
-    data[:, 3] = square_wave(t, period_o)
-    data[:, 5], data[:, 9] = 0.648, 0.650
-    data[:, 7], data[:, 11] = 0.743, 0.743
-    return data
+    flat = np.ones_like(t)
+    return {"time": t, "v(tick_e_rx)": square_wave(t, period_e), "v(tick_o_rx)": square_wave(t, period_o),
+            "v(xringe.pgate)": 0.648 * flat, "v(pringe)": 0.650 * flat,
+            "v(xringe.ngate)": 0.743 * flat, "v(nringe)": 0.743 * flat}
 
 
 def test_counts_of_steady_rings():
-    rows = wake.windows(wake_data(2e-9, 2.5e-9), 1.8)
+    rows = wake.windows(wake_columns(2e-9, 2.5e-9), 1.8)
     assert len(rows) == wake.WINDOWS
     # 200 ns windows: 100 rises of a 2 ns wave and 80 of a 2.5 ns wave, give or take the edge
     for count_e, count_o, pgate, ngate in rows:
@@ -36,6 +33,8 @@ def test_drifting_counts_agree_late():
     assert wake.agreed_window(rows[:3]) is None
 
 
-def test_wrong_columns_fail():
-    with pytest.raises(ValueError):
-        wake.windows(np.zeros((10, 4)), 1.8)
+def test_missing_column_fails():
+    columns = wake_columns(2e-9, 2.5e-9)
+    del columns["v(tick_o_rx)"]
+    with pytest.raises(KeyError):
+        wake.windows(columns, 1.8)

@@ -29,6 +29,8 @@ xrxe tick_e 0 0 vdd_logic vdd_logic tick_e_rx sky130_fd_sc_hd__buf_1
 xrxo tick_o 0 0 vdd_logic vdd_logic tick_o_rx sky130_fd_sc_hd__buf_1
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(tick_e_rx) v(tick_o_rx) v(xringe.pgate) v(xringe.ngate) v(pringe) v(nringe)
 tran 10p 2200n 0 20p
 wrdata wake.txt v(tick_e_rx) v(tick_o_rx) v(xringe.pgate) v(xringe.ngate) v(pringe) v(nringe)
