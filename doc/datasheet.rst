@@ -55,10 +55,11 @@ Ports
      - {chain mode as the edge leaves the last stage, chain mode as it enters the first},
        registered on the rise of clk, 0 while test_en is low
 
-The codes are offsets from the measured period. With N whole ticks in one clk period, ctrl for
-the edge after clk(n) rises at tick N + cstart of the ring that clk(n) started, and falls at tick
-cend of the ring that clk(n + 1) started. A code therefore holds for the die, its supply and its
-temperature to within one code. The tester procedure sweeps cstart on the model with cend =
+The codes are offsets from the measured period. With N_p whole ticks of ring p in one clk period,
+ctrl for the edge after clk(n) rises at tick N_p + cstart of the ring p that clk(n) started, and
+falls at tick cend of the ring that clk(n + 1) started. A code therefore holds for the die, its
+supply and its temperature to within one code, and a period difference between the two rings does
+not move one parity's ctrl against the other's by more than about one tick. The tester procedure sweeps cstart on the model with cend =
 cstart + 16 and sets the die to the centre of the highest group of codes that read 2'b10 on every
 cycle.
 
@@ -69,8 +70,9 @@ After enable rises the bias cell starts, boosts every local line, and releases t
 released by a two-flop synchroniser on the gated clk. The logic then waits 8 clk periods, which
 covers the slowest settle time of the local lines (328 ns at slow_cold over five mismatch samples
 of the bias bench) with 30% margin, and measures the clk period: both counter rings run for 4
-periods, and the sum of their counts is taken until two sums in a row agree within one tick. N is
-that sum over 8, and it is kept while enable stays high.
+periods, and the measurement repeats until two sums of their counts in a row agree within one
+tick. Each path then takes its own ring's count of the last measurement over 4 as N_e or N_o, and
+both are kept while enable stays high.
 
 For each clk edge one parity path starts its counter ring. run drops as ctrl rises, so each ring
 runs about 55 ns and rests about 45 ns. dbug[0] is the chain's switch-gate node (mode) captured by
@@ -190,7 +192,7 @@ is its extracted netlist in every whole-circuit run.
      - 3.89 (-8.0%)
      - within 10% of tt
      - extracted and schematic
-   * - N, ticks in one clk period (model)
+   * - N_e and N_o, ticks in one clk period (model, whose two rings share one period)
      - 31
      - 25
      - 27
@@ -233,7 +235,11 @@ is its extracted netlist in every whole-circuit run.
      - 30 min aim
      - one thread
 
-Mismatch samples at tt (five fixed seeds, each with its own tester code):
+Mismatch samples at tt (five fixed seeds, each with its own tester code), from the design run
+`signoff sim signoff/enkjit.toml top --corner tt --samples 5` on the sources of the commit that
+made each path count on its own ring (same seeds as CI). The local slope is the latency of the
+measured cycles regressed on the time from the edge's entry to the mode's rise, read from the
+run's waveforms by a scratch script.
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +249,7 @@ Mismatch samples at tt (five fixed seeds, each with its own tester code):
      - dbug misses
      - parity skew
      - fall after exit
-     - x_local
+     - local slope at the switch, by parity
      - Tc
      - code
    * - 1
@@ -251,46 +257,50 @@ Mismatch samples at tt (five fixed seeds, each with its own tester code):
      - 0
      - -0.90 ns
      - 13.7 ns
-     - 6.64
+     - -3.06 / -2.71
      - 1.79 ns
      - 2
    * - 2
-     - 2.29
+     - 9.31
      - 0
-     - 5.32 ns
-     - 4.9 ns
-     - 2.57
+     - 0.42 ns
+     - 13.6 ns
+     - -1.70 / -8.17
      - 1.88 ns
      - 3
    * - 3
-     - 2.58
+     - 5.16
      - 0
-     - 2.09 ns
-     - 7.8 ns
-     - 6.56
+     - 0.70 ns
+     - 14.0 ns
+     - -4.12 / -1.30
      - 1.49 ns
      - 2
    * - 4
-     - 2.41
-     - 25
-     - 5.05 ns
-     - -20.1 ns
-     - 2.42
+     - 10.55
+     - 0
+     - -0.19 ns
+     - 22.2 ns
+     - -7.20 / -6.38
      - 1.57 ns
      - 3
    * - 5
-     - 5.94
+     - 3.32
      - 0
-     - -4.69 ns
-     - 5.4 ns
-     - 3.12
+     - 0.16 ns
+     - 13.5 ns
+     - -1.35 / -1.96
      - 1.61 ns
      - 2
 
-Over the samples, ctrl_rms read 2.69 ps to 3.07 ps, ctrl_history 0.0043 to 0.0113, the fall before
-entry 13.2 ns to 20.7 ns, the window 3 or 4 codes, the wake-up 1.125 us, and minority bits 9 to 22
-(sample 4 flags 25 valid bits). jitter_gain_mismatch, dbug_window_mismatch and
-fall_after_exit_mismatch are unmet; the cause is in doc/failures/top-ring-mismatch-skew.rst.
+Over the samples, ctrl_rms read 2.69 ps to 3.03 ps, ctrl_history 0.0021 to 0.0114, the fall before
+entry 13.2 ns to 20.7 ns, the window 3 or 4 codes, the wake-up 1.125 us, and minority bits 15 to 23
+of 50. The gain follows the chain's local slope where the code puts the switch: the fit printed by
+the top bench (fit_now, fit_before) gives out(n) = (1 + |s'|) in(n) - |s| in(n-1) on every sample,
+the form behind the gain equation, so the spread from 3.32 to 10.55 is the chain's latency staircase
+(doc/failures/lcchain-slope-ripple.rst), not an artefact of the timing. With one N for both paths
+(the CI run of db63a9d) three samples read gains of 2.29 to 2.58 and sample 4 missed dbug on 25
+cycles (doc/failures/top-ring-mismatch-skew.rst).
 
 The power-down current is 7.6 nA at tt: 6.7 nA of the analog blocks at worst over enable held low
 and four phases of enable falling (off bench), and 1.0 nA of library leakage of the synthesised

@@ -142,11 +142,14 @@ the case stands on the pending list.
    * - 17
      - A whole-tick count per ring parts the two paths by up to a code.
      - costs margin, blocks the mismatch rows on some dies
-     - One N for both paths, from the sum of both rings' counts over four clk periods.
+     - One N for both paths, from the sum of both rings' counts over four clk periods, was built
+       first. The samples showed rings several percent apart, so each path now counts on its own
+       ring's count of the same measurement, which parts the paths by less than one tick.
      - parity_skew_ps printed on the mismatch samples; rows window_codes_mismatch and code_drift.
-       The CI run of db63a9d read skews of up to 5.3 ns on the samples: with one N, each path
-       carries its own ring's period error over N + cstart ticks, and three samples missed the
-       gain (doc/failures/top-ring-mismatch-skew.rst, fix planned)
+       With one N, the CI run of db63a9d read skews of up to 5.3 ns and three samples missed the
+       gain. With per-path counts, a design run of the five samples at tt (signoff sim, same
+       seeds) read skews of -0.90 to 0.70 ns and gains of 3.32 to 10.55, with no dbug miss
+       (doc/failures/top-ring-mismatch-skew.rst)
    * - 18
      - The warm-up counted the rings before the local bias lines had settled, so ctrl would land
        early for the whole session.

@@ -53,7 +53,8 @@ def main():
         count = misses(report)
         total += count
         figures[f"misses_{label(vdd, temp)}"] = count
-        figures[f"ticks_{label(vdd, temp)}"] = report.ticks
+        figures[f"ticks_e_{label(vdd, temp)}"] = report.ticks[0]
+        figures[f"ticks_o_{label(vdd, temp)}"] = report.ticks[1]
     figures["misses"] = total
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -101,6 +101,36 @@ def jitter_gain(input_edges, output_edges):
     return rms(deviation_out) / sigma_in
 
 
+def period_fit(input_edges, output_edges, previous_edge):
+    """Per parity, the least-squares fit of each output period on the input period that it
+    follows and on the one before: out(k) = c + now * in(k) + before * in(k - 1).
+
+    The edge lists are those of jitter_gain; previous_edge is the input edge before the first.
+    A chain switched at a fixed time after the earlier edge gives now = 1 + |s'| and
+    before = -|s|, s being the latency's slope against the switch time for the edge that
+    starts the output period and s' that for the edge that ends it. Returns
+    [(now, before, residual rms)] for parity 0 and parity 1.
+    """
+    input_edges = np.asarray(input_edges, dtype=float)
+    output_edges = np.asarray(output_edges, dtype=float)
+    if input_edges.shape != output_edges.shape:
+        raise MeasureError("input and output edge lists differ in length")
+    inputs = periods(np.concatenate(([previous_edge], input_edges)))
+    outputs = periods(output_edges)
+    result = []
+    for parity in (0, 1):
+        index = np.arange(parity, outputs.size, 2)
+        if index.size < 5:
+            raise MeasureError(f"{index.size} periods of one parity cannot fit three terms")
+        design = np.column_stack((np.ones(index.size), inputs[index + 1], inputs[index]))
+        coefficients, _, rank, _ = np.linalg.lstsq(design, outputs[index], rcond=None)
+        if rank < 3:
+            raise MeasureError("the input periods do not vary independently")
+        residual = outputs[index] - design @ coefficients
+        result.append((float(coefficients[1]), float(coefficients[2]), rms(residual)))
+    return result
+
+
 def parity_offsets(starts, events):
     """Offsets events - starts, with their rms deviation per parity and the even-odd skew."""
     offsets = np.asarray(events, dtype=float) - np.asarray(starts, dtype=float)

@@ -44,7 +44,7 @@ class Report:
     out: np.ndarray
     ctrl: np.ndarray
     cycles: list      # (time, bit_valid, bit, dbug) at each rise of the logic's clock
-    ticks: int        # whole ticks in one clk period, as the logic measured them
+    ticks: tuple      # whole ticks in one clk period on each path's ring (even, odd), as the logic measured them
 
 
 def build(folder):
@@ -80,8 +80,8 @@ def read_report(path):
                 out.append(float(words[1]))
             elif words[0] == "ctrl" and len(words) == 2:
                 ctrl.append(float(words[1]))
-            elif words[0] == "ticks" and len(words) == 2:
-                ticks.append(int(words[1]))
+            elif words[0] == "ticks" and len(words) == 3:
+                ticks.append((int(words[1]), int(words[2])))
             elif words[0] == "cycle" and len(words) == 5 and len(words[4]) == 2:
                 cycles.append((float(words[1]), int(words[2]), int(words[3]), words[4]))
             else:
@@ -90,7 +90,7 @@ def read_report(path):
             raise ModelError(f"{path}:{number}: cannot read {line!r}") from None
     if len(ticks) > 1:
         raise ModelError(f"{path}: the logic measured the period {len(ticks)} times")
-    return Report(np.array(clk), np.array(out), np.array(ctrl), cycles, ticks[0] if ticks else 0)
+    return Report(np.array(clk), np.array(out), np.array(ctrl), cycles, ticks[0] if ticks else (0, 0))
 
 
 def run(vvp, timing, edges, cstart, cend, folder, test_en=1):

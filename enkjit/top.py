@@ -168,8 +168,11 @@ def whole_figures(columns, edges, vdd):
     if clk.size != edges.size:
         raise spice.SimulationError(f"{clk.size} clk rises at the pin, {edges.size} were driven")
 
-    gain = measure.jitter_gain(*measured_edges(clk, out[out > clk[0]]))
+    measured_in, measured_out = measured_edges(clk, out[out > clk[0]])
+    gain = measure.jitter_gain(measured_in, measured_out)
     window = measured_slice()
+    # the mechanism, cycle by cycle: each out period on its own and the previous clk period
+    fit = measure.period_fit(measured_in, measured_out, clk[window.start - 1])
     probe = probe_slice()
 
     # the mode rise that clk edge n started comes after edge n + 1
@@ -218,6 +221,10 @@ def whole_figures(columns, edges, vdd):
         "fall_after_exit_ns": after * 1e9,
         "fall_before_entry_ns": before * 1e9,
     }
+    for parity, (now, earlier, residual) in enumerate(fit):
+        figures[f"fit_now_{parity}"] = now
+        figures[f"fit_before_{parity}"] = earlier
+        figures[f"fit_residual_ps_{parity}"] = residual * 1e12
 
     # with no bit_valid at all the wake-up has no value, and signoff reports the row unmeasured
     if first_valid.size:
@@ -282,7 +289,8 @@ def main(argv=None):
         "lf_ns": chain["core_fast_s"] * 1e9,
         "tc_ns": ring["tc_s"] * 1e9,
         "lf_over_tc": chain["core_fast_s"] / ring["tc_s"],
-        "ticks": report.ticks,
+        "ticks_e": report.ticks[0],
+        "ticks_o": report.ticks[1],
         "ring_fraction": measure.fraction(PERIOD / ring_period),
         "ring_mhz": 1e-6 / ring_period,
         "cstart": window.cstart,

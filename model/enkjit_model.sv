@@ -127,7 +127,8 @@ module enkjit_model;
     always @(posedge chain_out) $fdisplay(report_file, "out %0.6f", $realtime);
     always @(posedge ctrl_chain) $fdisplay(report_file, "ctrl %0.6f", $realtime);
     always @(posedge timing.operate)
-        $fdisplay(report_file, "ticks %0d", timing.target_start - cstart[7:0]);
+        $fdisplay(report_file, "ticks %0d %0d", timing.target_start_e - cstart[7:0],
+                  timing.target_start_o - cstart[7:0]);
     always @(posedge clk_logic)
         #0.01 $fdisplay(report_file, "cycle %0.6f %0d %0d %0d%0d", $realtime,
                         bit_valid, bit_out, dbug[1], dbug[0]);

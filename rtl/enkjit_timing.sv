@@ -24,7 +24,7 @@ module enkjit_timing #(
     output logic [1:0] dbug
 );
 
-    localparam int SHIFT = $clog2(2 * PERIODS);
+    localparam int SHIFT = $clog2(PERIODS);
 
     // reset synchroniser on the gated clock
     logic [1:0] sync;
@@ -36,8 +36,10 @@ module enkjit_timing #(
 
     assign rst_n = sync[1];
 
-    // period measurement: both rings run for PERIODS clk periods, and the sum of their
-    // counts is taken until two sums in a row agree within one tick
+    // period measurement: both rings run for PERIODS clk periods, and the measurement repeats
+    // until two sums of their counts in a row agree within one tick. Each path then takes its
+    // own ring's count: under mismatch the rings' periods differ by several percent, and one N
+    // for both would put the slower ring's ctrl (N + cstart) times that difference late.
     typedef enum logic [1:0] {SETTLING, MEASURING, READING, OPERATING} state_t;
 
     state_t     state;
@@ -45,17 +47,24 @@ module enkjit_timing #(
     logic [2:0] periods;
     logic       measure, keep, have_sum, operate;
     logic [8:0] sum, last_sum;
-    logic [7:0] count_e, count_o, target_start;
+    logic [7:0] count_e, count_o, target_start_e, target_start_o;
 
     assign operate = (state == OPERATING);
 
+    // each reading sets both targets; the last one before operation is the one kept
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
-            keep <= 1'b0;
-            sum  <= 9'd0;
+            keep           <= 1'b0;
+            sum            <= 9'd0;
+            target_start_e <= 8'd0;
+            target_start_o <= 8'd0;
         end else begin
             keep <= (state == MEASURING);
-            if (state == READING) sum <= 9'(count_e) + 9'(count_o);
+            if (state == READING) begin
+                sum            <= 9'(count_e) + 9'(count_o);
+                target_start_e <= (count_e >> SHIFT) + 8'(cstart);
+                target_start_o <= (count_o >> SHIFT) + 8'(cstart);
+            end
         end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -66,7 +75,6 @@ module enkjit_timing #(
             measure      <= 1'b0;
             have_sum     <= 1'b0;
             last_sum     <= 9'd0;
-            target_start <= 8'd0;
         end else
             case (state)
                 SETTLING:
@@ -84,8 +92,7 @@ module enkjit_timing #(
                         periods <= periods + 3'd1;
                 READING:
                     if (have_sum && (sum <= last_sum + 9'd1) && (last_sum <= sum + 9'd1)) begin
-                        state        <= OPERATING;
-                        target_start <= 8'(sum >> SHIFT) + 8'(cstart);
+                        state <= OPERATING;
                     end else begin
                         state    <= MEASURING;
                         measure  <= 1'b1;
@@ -119,13 +126,13 @@ module enkjit_timing #(
 
     enkjit_count path_e (
         .tick(tick_e), .rst_n(rst_n), .request(request_e), .operate(operate),
-        .measure(measure), .keep(keep), .target_start(target_start), .target_end(8'(cend)),
+        .measure(measure), .keep(keep), .target_start(target_start_e), .target_end(8'(cend)),
         .ctrl_other(ctrl_o), .run(run_e), .count(count_e), .rise(rise_e), .fall_other(fall_o)
     );
 
     enkjit_count path_o (
         .tick(tick_o), .rst_n(rst_n), .request(request_o), .operate(operate),
-        .measure(measure), .keep(keep), .target_start(target_start), .target_end(8'(cend)),
+        .measure(measure), .keep(keep), .target_start(target_start_o), .target_end(8'(cend)),
         .ctrl_other(ctrl_e), .run(run_o), .count(count_o), .rise(rise_o), .fall_other(fall_e)
     );
 

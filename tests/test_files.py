@@ -10,7 +10,7 @@ def test_model_report(cases):
     assert list(report.ctrl) == [176.2]
     assert report.cycles[1] == (175.4, 0, 1, "10")
     assert [cycle[3] for cycle in report.cycles] == ["00", "10", "10"]
-    assert report.ticks == 28
+    assert report.ticks == (28, 27)
 
 
 def test_garbled_model_report_fails(cases):

@@ -192,3 +192,25 @@ def test_history_slopes_need_cycles_and_variation():
         measure.history_slopes(clk[:8], clk[:8], 2)
     with pytest.raises(MeasureError):
         measure.history_slopes(clk, clk[:-1], 2)
+
+
+def test_period_fit_recovers_the_two_coefficients():
+    # an edge's latency grows by 2.5 times the period before it, as in a chain switched a fixed
+    # time after the earlier edge with a slope of -2.5: out(k) = 3.5 in(k) - 2.5 in(k - 1)
+    generator = np.random.default_rng(7)
+    inputs = 50e-9 + 20e-12 * generator.standard_normal(41)
+    edges_in = np.concatenate(([0.0], np.cumsum(inputs)))
+    latency = 10e-9 + 2.5 * (inputs - 50e-9)
+    edges_out = edges_in[1:] + latency
+    fit = measure.period_fit(edges_in[1:], edges_out, edges_in[0])
+    for now, before, residual in fit:
+        assert now == pytest.approx(3.5, rel=1e-6)
+        assert before == pytest.approx(-2.5, rel=1e-6)
+        assert residual < 1e-15
+
+
+def test_period_fit_refuses_short_or_unequal_lists():
+    with pytest.raises(measure.MeasureError):
+        measure.period_fit([0.0, 50e-9, 100e-9], [1e-9, 51e-9], -50e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.period_fit([0.0, 50e-9, 100e-9], [1e-9, 51e-9, 101e-9], -50e-9)

@@ -13,8 +13,9 @@ Every chain stage is a starved inverter with an always-on slow source and a fast
 switches off, so x is a device ratio. The bias cell hands each starved block its own pair of line
 currents, and each block mirrors them in its own diodes with a kit capacitor on each gate line, so
 no block's switching reaches another block's sources. The timing generator measures the clk period
-in ticks of its two counter rings at every wake-up and counts ctrl from that measured period, so a
-code set at test holds over supply and temperature. The counter rings are starved like the chain,
+in ticks of each of its two counter rings at every wake-up and counts ctrl on each ring from that
+ring's own measured period, so a code set at test holds over supply and temperature and over the
+mismatch between the rings. The counter rings are starved like the chain,
 so their period follows the chain's latency. dbug reads the chain's own switch-gate node as the
 edge enters the first stage and as it leaves the last.
 
@@ -52,7 +53,7 @@ full list, with the mismatch samples, is in the datasheet (doc/datasheet.rst).
 | figure | tt | slow_cold | fast_hot | limit | source |
 | --- | --- | --- | --- | --- | --- |
 | jitter gain (top.gain) | 4.98 | 6.44 | 7.01 | at least 3.0; stretch 5 at tt | extracted, bench top |
-| gain over five mismatch samples at tt | 2.29 to 5.94 | | | at least 3.0 (unmet) | extracted, bench top |
+| gain over five mismatch samples at tt | 3.32 to 10.55 | | | at least 3.0 | extracted, bench top (design run, see below) |
 | dbug misses in the gain run | 0 | 0 | 0 | 0 | extracted, bench top |
 | minority bits among valid bits | 21 of 50 | 23 of 50 | 25 of 50 | at least 10 | extracted, bench top |
 | wake-up, enable to first bit_valid | 1.13 us | 1.13 us | 1.13 us | at most 1.5 us | extracted, bench top |
@@ -67,14 +68,17 @@ full list, with the mismatch samples, is in the datasheet (doc/datasheet.rst).
 | code drift, 1.62 V, 1.98 V, -20 C, 85 C | 0 cycles missed | 0 | 0 | 0 (project) | model on block runs, bench drift |
 | LC chain x (lcchain configuration) | 4.69 | 4.45 | 3.38 | at least 3.0 (project) | extracted, lcchain bench |
 
-Over the five mismatch samples at tt the two counter rings differ in period, and because both
-parity paths count the same measured N on their own rings, one parity's ctrl comes up to 5.3 ns
-after the other's. With the chain's latency falling along a staircase of stage delays against the
-switch time, the code then lands on a local slope of 2.4 to 2.6 in three samples, whose gains are
-2.29 to 2.58; sample 4 also misses dbug on 25 cycles. The same staircase puts the typical gain at
-4.98 where the two-point x predicts 6.50. Both stand on the pending list (signoff/pending), which
-CI prints, with every row that is not met or not built; doc/failures/top-ring-mismatch-skew.rst
-gives the planned fix.
+Over the five mismatch samples at tt the two counter rings differ in period by several percent.
+When both parity paths counted one shared N (the CI run of db63a9d), one parity's ctrl came up to
+5.3 ns after the other's, three samples read gains of 2.29 to 2.58 and sample 4 missed dbug on 25
+cycles. Each path now counts on its own ring's measured period. A design run of the five samples
+(`signoff sim signoff/enkjit.toml top --corner tt --samples 5`, same seeds as CI, on the sources of
+the commit that made the change) read parity skews of -0.90 to 0.70 ns, gains of 3.32 to 10.55 and
+no dbug miss (doc/failures/top-ring-mismatch-skew.rst). The gain's spread, and the typical gain of
+4.98 where the two-point x predicts 6.50, come from the chain's latency, which falls along a
+staircase of stage delays against the switch time: the fit of each cycle's out period on its own
+and the previous clk period gives the local slope at the code. Every row that is not met or not
+built stands on the pending list (signoff/pending), which CI prints.
 
 ## Commands
 
