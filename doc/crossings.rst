@@ -76,8 +76,20 @@ With its lines held at 2.5 uA the chain slows at fast and hot, and x falls to 3.
 3.0. In the macro the bias cell's line currents rise at fast_hot (3.4 uA and 3.9 uA), which keeps
 L_f at 7.2 ns there.
 
-Not run
--------
+Not run whole
+-------------
 
-`make crossings` itself, and with it the counter ring and the sampler at the crossings, has not
-been run yet; it stands on the pending list.
+`signoff sim benches/crossings.toml` over bias, sampler and blocks was started at the lowest
+priority beside design runs and the CI run of commit 2a7d741, one run at a time:
+
+- bias: the three crossing corners read start_ns 42.8, 53.9 and 62.6 and settle_ns 125.8, 103.7
+  and 119.1, as in the table above.
+- sampler: ff, 1.98 V, 85 C, high R and C reads a dead zone of 5 ps (offset -33.8 ps, 1.27 uA).
+  The other two crossings timed out at 30 min, starved of CPU; that is no design result.
+- blocks: two crossings timed out in the same way. The one that finished, ff, 1.62 V, 85 C, low
+  R and C, read L_f 3.01 ns, Tc 1.23 ns and L_f/Tc 2.44, but on the chain's schematic, which has
+  carried no wire load since the layout landed; it does not stand for the drawn chain (7.55 ns
+  there in the table above). benches/crossings.toml now takes the drawn chain.
+
+`make crossings` has therefore still not run whole, and the counter ring and sampler at the
+crossings stay on the pending list.

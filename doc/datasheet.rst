@@ -83,8 +83,10 @@ warm-up.
 Figures
 -------
 
-Every figure on this page is from the CI run of commit db63a9d (`.ci/run` in a clean clone with
-an empty HOME, 75 min of wall time on eight cores), unless a line names another run. The LC chain
+Every figure on this page is from the CI run of commit 2a7d741 (`.ci/run` in a clean clone with
+an empty HOME, 105 min of wall time on eight cores), unless a line names another run. The typical
+and corner figures are the same as in the CI run of db63a9d, whose logic counted one N for both
+paths: with matched rings both paths count the same ticks. The LC chain
 is its extracted netlist in every whole-circuit run.
 
 .. list-table::
@@ -228,18 +230,17 @@ is its extracted netlist in every whole-circuit run.
      - 0 (code 2)
      - 0
      - model
-   * - whole-circuit CPU time
-     - 53.1 min
-     - 51.6 min
-     - 53.9 min
+   * - whole-circuit CPU time (52 to 54 min on the machine of the CI run of db63a9d)
+     - 87.2 min
+     - 82.6 min
+     - 85.3 min
      - 30 min aim
      - one thread
 
-Mismatch samples at tt (five fixed seeds, each with its own tester code), from the design run
-`signoff sim signoff/enkjit.toml top --corner tt --samples 5` on the sources of the commit that
-made each path count on its own ring (same seeds as CI). The local slope is the latency of the
-measured cycles regressed on the time from the edge's entry to the mode's rise, read from the
-run's waveforms by a scratch script.
+Mismatch samples at tt (five fixed seeds, each with its own tester code). The local slope is the
+latency of the measured cycles regressed on the time from the edge's entry to the mode's rise,
+read by a scratch script from the waveforms of the design run `signoff sim signoff/enkjit.toml top
+--corner tt --samples 5` on the same sources and seeds, whose top-bench figures equal the CI run's.
 
 .. list-table::
    :header-rows: 1

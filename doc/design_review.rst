@@ -147,8 +147,7 @@ the case stands on the pending list.
        ring's count of the same measurement, which parts the paths by less than one tick.
      - parity_skew_ps printed on the mismatch samples; rows window_codes_mismatch and code_drift.
        With one N, the CI run of db63a9d read skews of up to 5.3 ns and three samples missed the
-       gain. With per-path counts, a design run of the five samples at tt (signoff sim, same
-       seeds) read skews of -0.90 to 0.70 ns and gains of 3.32 to 10.55, with no dbug miss
+       gain. With per-path counts, the CI run of 2a7d741 read on the five samples skews of -0.90 to 0.70 ns and gains of 3.32 to 10.55, with no dbug miss
        (doc/failures/top-ring-mismatch-skew.rst)
    * - 18
      - The warm-up counted the rings before the local bias lines had settled, so ctrl would land

@@ -47,3 +47,20 @@ Three changes were tried on scratch copies of the extracted netlist at tt, and n
 
 The cause is not settled yet.
 The runs point at a part of each transition that the previous stage's edge times rather than the stage's own sources, which is longer on the p side than on the n side.
+
+What the whole circuit shows, and a next step not yet tried
+------------------------------------------------------------
+
+With each path counting on its own ring, the five mismatch samples at tt put the switch at different
+points of the staircase: the latency of the measured cycles regressed on the time from the edge's
+entry to the mode's rise gives local slopes from -1.30 to -8.17 by sample and parity, and gains from
+3.32 to 10.55 (design run `signoff sim signoff/enkjit.toml top --corner tt --samples 5` of the
+commit that made each path count on its own ring; doc/failures/top-ring-mismatch-skew.rst).
+Sample 2's two parities switch 0.42 ns apart and sit on slopes of -1.70 and -8.17.
+
+All six stages switch at once from one local buffer pair (mode and ctrlb), whose edges take a few
+tens of ps. A mode edge that ramps over about one staircase period (2.5 ns at tt) would spread the
+switch over the high and low stretches, so the latency against the ctrl time would follow the
+staircase averaged over the ramp, and the gain the mean slope (3.65 at tt, x about 4.65). That is a
+change of the drawn chain (the buffer pair, and the dbug receivers, which read mode), with new
+fall margins to check; it has not been tried.

@@ -28,7 +28,8 @@ The fall, on the other path's ring at tick cend, still carries that ring's error
 The logic grows from 85 to 93 flip-flops (yosys synth of the timing RTL), over the plan's "about 80".
 
 Run after the fix: `signoff sim signoff/enkjit.toml top --corner tt --samples 5` on the sources of
-the commit that made the change, before it was made (the same fixed seeds as CI).
+commit 2a7d741 before it was made (the same fixed seeds as CI); the CI run of 2a7d741 in a clean
+clone read the same figures, and the corners slow_cold and fast_hot as before the fix.
 
 ====== ===== ===== ============ ============== ============== =============
 sample gain  dbug  parity skew  fall after     fall before    before the fix

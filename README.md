@@ -45,15 +45,15 @@ loads.
 
 ## Results
 
-Every figure below is from the CI run of commit db63a9d: `.ci/run` in a clean clone with an empty
-HOME, 75 min of wall time on eight cores. "extracted" means the LC chain's extracted netlist with the
+Every figure below is from the CI run of commit 2a7d741: `.ci/run` in a clean clone with an empty
+HOME, 105 min of wall time on eight cores (exit 0; enkjit SIGNOFF OPEN, lcchain SIGNOFF PASS). "extracted" means the LC chain's extracted netlist with the
 other blocks on their schematics, and the timing logic co-simulated in Icarus through d_cosim. The
 full list, with the mismatch samples, is in the datasheet (doc/datasheet.rst).
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 | --- | --- | --- | --- | --- | --- |
 | jitter gain (top.gain) | 4.98 | 6.44 | 7.01 | at least 3.0; stretch 5 at tt | extracted, bench top |
-| gain over five mismatch samples at tt | 3.32 to 10.55 | | | at least 3.0 | extracted, bench top (design run, see below) |
+| gain over five mismatch samples at tt | 3.32 to 10.55 | | | at least 3.0 | extracted, bench top |
 | dbug misses in the gain run | 0 | 0 | 0 | 0 | extracted, bench top |
 | minority bits among valid bits | 21 of 50 | 23 of 50 | 25 of 50 | at least 10 | extracted, bench top |
 | wake-up, enable to first bit_valid | 1.13 us | 1.13 us | 1.13 us | at most 1.5 us | extracted, bench top |
@@ -71,9 +71,7 @@ full list, with the mismatch samples, is in the datasheet (doc/datasheet.rst).
 Over the five mismatch samples at tt the two counter rings differ in period by several percent.
 When both parity paths counted one shared N (the CI run of db63a9d), one parity's ctrl came up to
 5.3 ns after the other's, three samples read gains of 2.29 to 2.58 and sample 4 missed dbug on 25
-cycles. Each path now counts on its own ring's measured period. A design run of the five samples
-(`signoff sim signoff/enkjit.toml top --corner tt --samples 5`, same seeds as CI, on the sources of
-the commit that made the change) read parity skews of -0.90 to 0.70 ns, gains of 3.32 to 10.55 and
+cycles. Each path now counts on its own ring's measured period, and the CI run of 2a7d741 read parity skews of -0.90 to 0.70 ns, gains of 3.32 to 10.55 and
 no dbug miss (doc/failures/top-ring-mismatch-skew.rst). The gain's spread, and the typical gain of
 4.98 where the two-point x predicts 6.50, come from the chain's latency, which falls along a
 staircase of stage delays against the switch time: the fit of each cycle's out period on its own
