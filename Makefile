@@ -51,16 +51,25 @@ signoff: $(VENV)/done rtl layout
 
 test: unit signoff
 
-# the gain again with the other integrator and with a 5 ps maximum step, typical corner
+# the gain again with the other integrator and with a 5 ps maximum step, typical corner, each
+# compared cycle by cycle with the gear run of make run (TYPICAL)
+TYPICAL = build/signoff/enkjit/spec/top/tt
 converge: $(VENV)/done rtl layout
-	signoff sim benches/design.toml top_trap --corner tt --samples 0
-	signoff sim benches/design.toml top_step5 --corner tt --samples 0
+	@test -f $(TYPICAL)/whole/whole.txt || { echo "no typical whole-circuit run in $(TYPICAL): make run first"; exit 1; }
+	signoff sim benches/design.toml top_trap --corner tt --samples 0 --out build/signoff/converge_trap
+	signoff sim benches/design.toml top_step5 --corner tt --samples 0 --out build/signoff/converge_step5
+	$(PYTHON) -m enkjit.converge $(TYPICAL) build/signoff/converge_trap/spec/top_trap/tt \
+		build/signoff/converge_step5/spec/top_step5/tt
+
+# the whole circuit at 1.98 V with the code found at 1.8 V and 27 C, the worst code-drift condition
+drift: $(VENV)/done rtl layout
+	signoff sim benches/design.toml top_drift --corner tt --at vdd=1.98 --samples 0 --out build/signoff/drift_whole
 
 # each block's shortest bench at the crossings of the ranges
-crossings: $(VENV)/done rtl
-	signoff sim benches/crossings.toml bias
-	signoff sim benches/crossings.toml sampler
-	signoff sim benches/crossings.toml blocks
+crossings: $(VENV)/done rtl layout
+	signoff sim benches/crossings.toml bias --out build/signoff/crossings_bias
+	signoff sim benches/crossings.toml sampler --out build/signoff/crossings_sampler
+	signoff sim benches/crossings.toml blocks --out build/signoff/crossings_blocks
 
 # datasheet plots from the top bench's typical run; needs doc/requirements.txt
 plots:

@@ -76,20 +76,110 @@ With its lines held at 2.5 uA the chain slows at fast and hot, and x falls to 3.
 3.0. In the macro the bias cell's line currents rise at fast_hot (3.4 uA and 3.9 uA), which keeps
 L_f at 7.2 ns there.
 
-Not run whole
--------------
+Whole run of make crossings
+---------------------------
 
-`signoff sim benches/crossings.toml` over bias, sampler and blocks was started at the lowest
-priority beside design runs and the CI run of commit 2a7d741, one run at a time:
+`signoff sim benches/crossings.toml` over bias, sampler and blocks, at commit a590b7c with the
+drawn chain, each at normal priority with three cores, beside the design runs of
+doc/design_runs.rst (the same commands as `make crossings`, with run folders of their own).
 
-- bias: the three crossing corners read start_ns 42.8, 53.9 and 62.6 and settle_ns 125.8, 103.7
-  and 119.1, as in the table above.
-- sampler: ff, 1.98 V, 85 C, high R and C reads a dead zone of 5 ps (offset -33.8 ps, 1.27 uA).
-  The other two crossings timed out at 30 min, starved of CPU; that is no design result.
-- blocks: two crossings timed out in the same way. The one that finished, ff, 1.62 V, 85 C, low
-  R and C, read L_f 3.01 ns, Tc 1.23 ns and L_f/Tc 2.44, but on the chain's schematic, which has
-  carried no wire load since the layout landed; it does not stand for the drawn chain (7.55 ns
-  there in the table above). benches/crossings.toml now takes the drawn chain.
+Bias bench: start_ns 42.8, 53.9 and 62.6 and settle_ns 125.8, 103.7 and 119.1 at the three
+crossings, as in the table above.
 
-`make crossings` has therefore still not run whole, and the counter ring and sampler at the
-crossings stay on the pending list.
+Sampler bench (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - dead zone
+     - offset
+     - current
+     - input edge
+   * - ss, 1.62 V, -20 C, low R and C
+     - 5 ps
+     - -76.4 ps
+     - 0.84 uA
+     - 128 ps
+   * - ff, 1.62 V, 85 C, low R and C
+     - 5 ps
+     - -53.8 ps
+     - 0.95 uA
+     - 97 ps
+   * - ff, 1.98 V, 85 C, high R and C
+     - 5 ps
+     - -33.8 ps
+     - 1.27 uA
+     - 77 ps
+
+The dead zone stays at the bench's 5 ps step, within the 20 ps of sampler_dead_zone.
+
+Block runs of the top bench (enkjit.blocks: the extracted chain and the counter and fast rings'
+schematics, each fed from the bias cell's schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - x
+     - L_f
+     - Tc
+     - L_f / Tc (tt 4.23)
+     - first tick after run
+     - fast ring
+   * - ss, 1.62 V, -20 C, low R and C
+     - 4.46
+     - 5.96 ns
+     - 1.46 ns
+     - 4.09 (-3.3%)
+     - 2.31 ns
+     - 384 MHz
+   * - ff, 1.62 V, 85 C, low R and C
+     - 4.76
+     - 5.09 ns
+     - 1.23 ns
+     - 4.13 (-2.4%)
+     - 1.37 ns
+     - 712 MHz
+   * - ff, 1.98 V, 85 C, high R and C
+     - 4.14
+     - 10.99 ns
+     - 2.89 ns
+     - 3.80 (-10.1%)
+     - 1.41 ns
+     - 805 MHz
+
+x stays above 3.0 and the fast ring above 300 MHz at every crossing. L_f/Tc misses the plan's
+"within 10% of its tt value" by 0.1% at ff, 1.98 V, 85 C, high R and C, where the high resistors
+cut the bias cell's line currents: the chain slows to an L_f of 10.99 ns, near the top of its
+6 to 11 ns budget, and the counter ring to a Tc of 2.89 ns, 17 ticks to a clk period.
+
+The tester procedure on the model with these block runs (`python3 -m enkjit.window` on the three
+run folders) finds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - passing codes
+     - code set
+   * - ss, 1.62 V, -20 C, low R and C
+     - 0 to 3
+     - 1
+   * - ff, 1.62 V, 85 C, low R and C
+     - 1 to 3
+     - 2
+   * - ff, 1.98 V, 85 C, high R and C
+     - 1 only
+     - 1
+
+At ff, 1.98 V, 85 C, high R and C the window is one code: the fall of ctrl at tick cstart + 16
+comes after the next edge has entered. The cause, the widths tried and the fix proposed are in
+doc/failures/crossing-window-fixed-width.rst, and the miss stands on the pending list
+(crossing_window). No whole-circuit run was made at the crossings. The crossing ff, 1.62 V, 85 C,
+high R and C of the first table was not part of this run.
+
+An earlier try at the lowest priority beside the CI run of commit 2a7d741 timed out on two
+sampler and two block runs, starved of CPU, and ran its one finished block run on the chain's
+schematic, which has carried no wire load since the layout landed; it is replaced by the run
+above.

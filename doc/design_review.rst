@@ -116,7 +116,9 @@ the case stands on the pending list.
      - Period tracking: ctrl is counted from N, the whole ticks in one measured clk period, and
        the ring's stages are starved from the same kind of sources as the chain.
      - rows window_codes and window_codes_mismatch, and code_drift (drift bench on the model at
-       1.62 V, 1.98 V, -20 C and 85 C for each process); the top bench prints lf_over_tc
+       1.62 V, 1.98 V, -20 C and 85 C for each process); the top bench prints lf_over_tc; one
+       whole-circuit run at 1.98 V with the code found at 1.8 V read no dbug miss (design run,
+       not CI, doc/design_runs.rst)
    * - 14
      - dbug read 2'b10 on cycles that were not amplified. In mismatch sample 2 ctrl reached the
        chain 7.02 ns after the edge, which left at 7.43 ns, and every cycle read 2'b10 with a
@@ -138,7 +140,10 @@ the case stands on the pending list.
      - blocks dbug_window at every corner and code_drift
      - run drops as ctrl rises, and each ctrl falls at tick cend of the other path's ring, which
        the next clk edge started. Each ring rests about 45 ns.
-     - rows window_codes and the fall margins at every corner and sample
+     - rows window_codes and the fall margins at every corner and sample. Not covered at the
+       crossing ff, 1.98 V, 85 C, high R and C, where the tester on the model finds one code: 17
+       ticks to a clk period put the fall at cstart + 16 after the next entry (make crossings;
+       doc/failures/crossing-window-fixed-width.rst; pending crossing_window)
    * - 17
      - A whole-tick count per ring parts the two paths by up to a code.
      - costs margin, blocks the mismatch rows on some dies

@@ -78,12 +78,19 @@ staircase of stage delays against the switch time: the fit of each cycle's out p
 and the previous clk period gives the local slope at the code. Every row that is not met or not
 built stands on the pending list (signoff/pending), which CI prints.
 
+Outside CI (doc/design_runs.rst): the typical gain moves by +2.3% with trapezoidal integration and
+by +0.3% with a 5 ps step, and the whole circuit at 1.98 V with the code found at 1.8 V and 27 C
+reads no dbug miss and a gain of 7.60. At the crossing ff, 1.98 V, 85 C, high R and C the tester's
+window on the model is one code (doc/crossings.rst; pending crossing_window).
+
 ## Commands
 
     make run       # whole circuit at typical: block runs, tester procedure, transistor run; prints the figures
     make test      # all of CI: unit tests, signoff lock, and signoff run on each configuration in signoff/
-    make converge  # the typical whole circuit again with trapezoidal integration and with a 5 ps step
-    make crossings # each block's shortest bench at the crossings of the ranges
+    make converge  # after make run: the typical whole circuit again with trapezoidal integration and
+                   # with a 5 ps step, each compared cycle by cycle with make run's (doc/design_runs.rst)
+    make drift     # the whole circuit at 1.98 V with the code found at 1.8 V and 27 C (doc/design_runs.rst)
+    make crossings # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
 
 The two commands `make run` and `make test` are all the set-up: they make .venv from
 requirements.txt (numpy, pytest and klayout, the packages that the project imports) with a Python of
@@ -106,8 +113,8 @@ need matplotlib (doc/requirements.txt).
 | top/enkjit_top.spice | the macro: blocks, kit cells at the edge of the logic, d_cosim instance |
 | rtl/ | timing generator (enkjit_timing.sv, enkjit_count.sv) |
 | model/ | real-number model around the same RTL |
-| enkjit/ | measurement code, block runs, model driver, tester procedure, top and drift benches, leakage |
+| enkjit/ | measurement code, block runs, model driver, tester procedure, top and drift benches, leakage, comparison of whole-circuit runs (converge), tester window at other widths (window) |
 | benches/ | signoff benches, the whole-circuit deck (benches/top/whole.sp) and block decks |
 | signoff/ | the configurations (enkjit, lcchain), the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures |
+| doc/ | datasheet, design review, design failures, design runs outside CI (convergence, code drift, crossings) |
 | tests/ | pytest cases; inputs in tests/cases/, planted faults in tests/faults/ |
