@@ -8,6 +8,8 @@ OFF_WIDTH = 16
 RTL = rtl/enkjit_timing.sv rtl/enkjit_count.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT = build/layout/enkjit_lcchain.gds
+# the top bench's typical run folder, as make run and CI leave it
+TYPICAL = build/signoff/enkjit/spec/top/tt
 
 .PHONY: all rtl layout run test unit signoff plots converge crossings drift clean
 
@@ -53,7 +55,6 @@ test: unit signoff
 
 # the gain again with the other integrator and with a 5 ps maximum step, typical corner, each
 # compared cycle by cycle with the gear run of make run (TYPICAL)
-TYPICAL = build/signoff/enkjit/spec/top/tt
 converge: $(VENV)/done rtl layout
 	@test -f $(TYPICAL)/whole/whole.txt || { echo "no typical whole-circuit run in $(TYPICAL): make run first"; exit 1; }
 	signoff sim benches/design.toml top_trap --corner tt --samples 0 --out build/signoff/converge_trap
@@ -73,7 +74,7 @@ crossings: $(VENV)/done rtl layout
 
 # datasheet plots from the top bench's typical run; needs doc/requirements.txt
 plots:
-	$(PYTHON) doc/plots.py build/signoff/enkjit/spec/top/tt
+	$(PYTHON) doc/plots.py $(TYPICAL)
 
 clean:
 	rm -rf build

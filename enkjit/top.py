@@ -51,15 +51,16 @@ def probe_slice():
     return slice(start, start + PROBE_PERIODS + 1)
 
 
-def sweep(vvp, timing, edges_path, folder):
+def sweep(vvp, timing, edges_path, folder, width=tester.WIDTH):
+    """The tester procedure on the model: every 7-bit code with cend = cstart + width."""
     reads = MEASURED_PERIODS + 1
     passing = []
-    for cstart in range(0, 128 - tester.WIDTH):
-        report = model.run(vvp, timing, edges_path, cstart, cstart + tester.WIDTH, folder)
+    for cstart in range(0, 128 - width):
+        report = model.run(vvp, timing, edges_path, cstart, cstart + width, folder)
         dbug = [cycle[3] for cycle in report.cycles]
         if tester.cycle_passes(dbug[:measured_slice().stop + 1], reads):
             passing.append(cstart)
-    return tester.choose(passing)
+    return tester.choose(passing, width)
 
 
 def measured_edges(clk, out):

@@ -1,7 +1,7 @@
 """The tester's window on the model, from block runs already made, at other widths W.
 
 A design aid, not a bench: it reads the chain and counter-ring logs of top or blocks run
-folders and runs the tester procedure on the model for each W = cend - cstart given:
+folders and runs the tester procedure on the model (top.sweep) for each W = cend - cstart given:
 
     python3 -m enkjit.window --width 16,14,12 RUN [RUN ...]
 
@@ -17,25 +17,12 @@ from pathlib import Path
 
 from enkjit import blocks, measure, model, spice, tester, top
 
-CODES = range(0, 12)
-
 
 def timing_of(folder):
     folder = Path(folder)
     chain = spice.parse_figures((folder / "chain" / "chain.log").read_text())
     ring = spice.parse_figures((folder / "ring" / "ring.log").read_text())
     return blocks.chain_timing(chain, ring)[0], ring["tc_s"]
-
-
-def window(vvp, timing, edges_path, width, folder):
-    reads = top.MEASURED_PERIODS + 1
-    passing = []
-    for cstart in CODES:
-        report = model.run(vvp, timing, edges_path, cstart, cstart + width, folder)
-        dbug = [cycle[3] for cycle in report.cycles]
-        if tester.cycle_passes(dbug[:top.measured_slice().stop + 1], reads):
-            passing.append(cstart)
-    return tester.choose(passing, width)
 
 
 def main(argv=None):
@@ -55,7 +42,7 @@ def main(argv=None):
             words = [f"{run}: Tc {tc * 1e9:.3f} ns"]
             for width in widths:
                 try:
-                    found = window(vvp, timing, edges_path, width, scratch / "model")
+                    found = top.sweep(vvp, timing, edges_path, scratch / "model", width)
                     words.append(f"W {width}: codes {found.codes[0]} to {found.codes[-1]}, cstart {found.cstart}")
                 except tester.WindowError:
                     words.append(f"W {width}: no code")

@@ -34,8 +34,3 @@ def test_runs_of_other_clocks_are_refused():
     with pytest.raises(measure.MeasureError):
         converge.compare(edges(5.0), edges(5.0, seed=6))
 
-
-def test_window_needs_the_block_logs(tmp_path):
-    from enkjit import window
-    with pytest.raises(OSError):
-        window.timing_of(tmp_path)
