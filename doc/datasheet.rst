@@ -311,21 +311,22 @@ The drift bench on the model finds the code at 1.8 V and 27 C and reads 2'b10 on
 1.62 V, 1.98 V, -20 C and 85 C with it, at the tt, slow_cold and fast_hot processes; the logic
 measured 34, 25, 30 and 30 ticks in a clk period at tt.
 
-Design runs outside CI (doc/design_runs.rst, doc/crossings.rst), at tt on the extracted chain:
+Design runs outside CI (doc/design_runs.rst, doc/crossings.rst); whole-circuit runs on the extracted
+chain with the other blocks on their schematics:
 
 - The whole circuit at 1.98 V with the code found at 1.8 V and 27 C (make drift, commit a590b7c)
   read no dbug miss, a gain of 7.60 and fall margins of 9.75 ns and 14.39 ns.
-- The gain with trapezoidal integration (make converge, commit 5e0d2c9) read 5.09, 2.3% above the
+- The gain with trapezoidal integration (bench top_trap of make converge, commit 5e0d2c9) read 5.09, 2.3% above the
   gear run's 4.98, with the out periods of the same cycles correlated at 0.987.
-  With a 5 ps maximum step it read 4.99, 0.3% above (make converge, commit a590b7c). There ctrl_rms
+  With a 5 ps maximum step it read 4.99, 0.3% above (bench top_step5 of make converge, commit a590b7c). There ctrl_rms
   fell from 2.87 ps to 1.40 ps, so most of the ctrl rms that CI reads comes from the time step.
 - make crossings (commit a590b7c): the bias cell starts within 63 ns and the sampler's dead zone
-  stays at 5 ps at all three crossings, and x stays at 4.14 or more, but at ff, 1.98 V, 85 C, high
-  R and C the tester's window on the model is one code (pending crossing_window,
-  doc/failures/crossing-window-fixed-width.rst).
+  stays at 5 ps at all three crossings (schematics), and x stays at 4.14 or more (extracted chain),
+  but at ff, 1.98 V, 85 C, high R and C the tester's window is one code (model, on those block
+  runs; pending crossing_window, doc/failures/crossing-window-fixed-width.rst).
 
 The LC chain's own configuration (signoff/lcchain.toml, extracted chain, 2.5 uA lines from the
-bench, same CI run) gives x of 4.69, 4.45 and 3.38 at tt, slow_cold and fast_hot, and L_f of
+bench, CI run of commit 2a7d741) gives x of 4.69, 4.45 and 3.38 at tt, slow_cold and fast_hot, and L_f of
 7.62 ns at tt. DRC is clean in KLayout's and Magic's rules, LVS matches, the area is 1718 um2
 (62.2 um by 27.7 um) and the wiring capacitance 177 fF (figures of the chain's designer runs,
 unchanged layout).

@@ -28,4 +28,4 @@ So the model's miss comes mostly from its switch time, 0.26 ns off on a staircas
 moves by a factor of four in 1.2 ns, and the rest from reading the slope over 0.2 ns where the
 jitter sees 0.02 ns. A model cannot take the whole circuit's switch time, so the third run is a
 diagnosis and not a model: model_match stays pending with the local-x model's 19.7% as the best
-figure of a model that predicts, until the staircase is flattened (lcchain_ripple).
+figure of a model that predicts, until the staircase is flattened (doc/failures/lcchain-slope-ripple.rst).

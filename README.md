@@ -78,10 +78,13 @@ staircase of stage delays against the switch time: the fit of each cycle's out p
 and the previous clk period gives the local slope at the code. Every row that is not met or not
 built stands on the pending list (signoff/pending), which CI prints.
 
-Outside CI (doc/design_runs.rst): the typical gain moves by +2.3% with trapezoidal integration and
-by +0.3% with a 5 ps step, and the whole circuit at 1.98 V with the code found at 1.8 V and 27 C
-reads no dbug miss and a gain of 7.60. At the crossing ff, 1.98 V, 85 C, high R and C the tester's
-window on the model is one code (doc/crossings.rst; pending crossing_window).
+Outside CI, in design runs at tt on the extracted chain (doc/design_runs.rst; top_trap at commit
+5e0d2c9, top_step5 and top_drift at commit a590b7c): the typical gain moves by +2.3% with
+trapezoidal integration and by +0.3% with a 5 ps step, and the whole circuit at 1.98 V with the code
+found at 1.8 V and 27 C reads no dbug miss and a gain of 7.60. At the crossing ff, 1.98 V, 85 C,
+high R and C, the tester's window on the model, with block runs of make crossings at commit a590b7c
+(extracted chain, other blocks on their schematics), is one code (doc/crossings.rst; pending
+crossing_window).
 
 ## Commands
 
