@@ -2,10 +2,7 @@ enkjit bias start-up, line settling, isolation and power-down current
 
 vdd vdd 0 {vdd}
 
-* Each line is loaded as in its block: the block's diode, a 0.5 pF kit capacitor to the diode's rail, and
-* one device with the total gate area of the block's starved sources. The source areas are those of the
-* cells at this revision: chain 24 and 12 um of width, counter rings 40 and 20 um, fast ring 70 and 21 um,
-* all at l = 1 um.
+* line loads: block diode, 0.5 pf capacitor and one device of the block's total source width
 .subckt enkjit_pload vdd line wsource=1
 xdiode line line vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcap line vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
@@ -31,8 +28,7 @@ xlne 0 nringe enkjit_nload wsource=20
 xlpo vdd pringo enkjit_pload wsource=40
 xlno 0 nringo enkjit_nload wsource=20
 
-* A 20 fF kick on ring e's p line after settling, far above what a ring's sources couple into their own line,
-* shows what reaches the other lines through the bias core.
+* kick on ring e's p line, far above what its ring couples in
 vkick kick 0 pulse(0 {vdd} 1600n 100p 100p 25n 50n)
 ckick kick pringe 20f
 
@@ -71,8 +67,8 @@ meas tran finalr avg irefr from=1.4u to=1.6u > /dev/null
 meas tran ibias avg isupply from=1.4u to=1.6u > /dev/null
 meas tran ioff avg isupply from=300n to=480n > /dev/null
 
-* settled means within 5% of the final value from then on, so an overshoot counts;
-* a reference that never reaches 1 uA is taken as not started and reads 1 s
+* reference settling to 5%, overshoot included
+* A reference or line that never comes up reads 1 s.
 let before = time lt 1.6u
 let band = 0.05 * final
 let outside = before * (abs(iref - final) gt band)
@@ -83,8 +79,8 @@ let outsider = before * (abs(irefr - finalr) gt bandr)
 let startedr = finalr gt 1e-6
 let trefr = startedr * vecmax(outsider * time) + (1 - startedr)
 
-* enable step from half supply, ramp from 95% of supply; a ramp figure reads 0 when the reference or
-* the lines have settled before the supply reaches 95%
+* start times, enable at half supply and ramp at 95% of supply
+* A ramp figure reads 0 when the reference or the lines settle before the supply reaches 95%.
 let half = vdd_v / 2
 meas tran ten when v(enable)=$&half rise=1 > /dev/null
 let vlevel = 0.95 * vdd_v
@@ -108,7 +104,7 @@ let rvne = v(rnringe)
 let rvpo = v(vddramp) - v(rpringo)
 let rvno = v(rnringo)
 
-* settled means within 0.1% of the final value from then on; a line that never reaches 0.1 V reads 1 s
+* line settling to 0.1%
 let tlines = 0
 foreach line vpc vnc vpf vnf vpe vne vpo vno
   meas tran lfinal avg $line from=1.4u to=1.6u > /dev/null

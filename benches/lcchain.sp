@@ -7,21 +7,21 @@ venable enable_source 0 pwl(0 0 20n 0 20.1n {vdd})
 renable enable_source enable_in 100
 xenable enable_in 0 0 vdd_logic vdd_logic enable sky130_fd_sc_hd__buf_1
 
-* the bias cell's two chain lines, 2.5 uA out of pbias and into nbias, from t = 0 so that the lines
-* charge from their clamped levels when enable rises
+* chain line currents from t = 0, so that the lines charge from their clamped levels when enable rises
 ipchain pchain 0 2.5u
 inchain vdd nchain 2.5u
 
-* clk rising every 50 ns from 510 ns, once the bias lines have settled; each voltage source drives
-* its buffer through 100 ohm, without which trapezoidal integration stalls on its branch at fast_hot
+* clk from 510 ns, once the lines have settled
+* Each voltage source drives its buffer through 100 ohm, because trapezoidal integration stalls on the
+* bare branch at fast_hot.
 vclk clk_source 0 pulse(0 {vdd} 510n 100p 100p 24.9n 50n)
 rclk clk_source clk_in 100
 xclk clk_in 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__buf_4
 xclkgate clk enable 0 0 vdd_logic vdd_logic clkb sky130_fd_sc_hd__nand2_1
 
-* edge 1 in fast mode; edges 2 to 11 with ctrl rising from 0.1 to 0.7 of the fast flight after the
-* edge enters, which spans about two periods of the stage-to-stage ripple of the slope; edge 12 in
-* slow mode. core is the fast flight and lead the time from the clk source to enter, both from run 1.
+* ctrl, edge 1 fast, edges 2 to 11 switched mid-flight and edge 12 slow
+* The switch times span 0.1 to 0.7 of the fast flight, about two periods of the slope's stage-to-stage
+* ripple. core is the fast flight and lead the delay from the clk source to enter, both set by run 1.
 .param core=6n lead=0.2n
 .param step={core * 0.6 / 9}
 vctrl ctrl_source 0 pwl(0 0
@@ -49,7 +49,7 @@ csampler out 0 10f
 .control
 save v(vdd) v(clkb) v(enter) v(mode) v(out)
 
-* run 1: the fast flight of the first edge
+* run 1, fast flight of the first edge
 tran 5p 530n 500n 20p
 let half = v(vdd)[0] / 2
 set half = $&half
@@ -61,7 +61,7 @@ alterparam lead = $&lead
 alterparam core = $&core
 reset
 
-* run 2: fast, mid-flight and slow edges
+* run 2, fast, mid-flight and slow edges
 tran 5p 1120n 500n 20p
 
 * fast and slow latency, clkb falling to out rising

@@ -6,13 +6,13 @@ vss vss 0 0
 .param tclk=12n clk_period=5n clk_width=4n
 .param ring_delay=6n ring_width=100n ring_period=200n
 
-* ring edge into the tap copy: one rise at 6 ns for the sweep, a 410 MHz square for the current
+* ring edge into the tap copy
 vring ringin vss pulse(0 {vdd} {ring_delay} 50p 50p {ring_width} {ring_period})
 xringbuf ringin vss vss vdd vdd tapin sky130_fd_sc_hd__buf_1
 * slows the tap input towards the edge of a starved ring node
 cring tapin vss 10f
 
-* copy of the fast ring's tap stage, which makes inp and inn
+* copy of the fast ring's tap stage
 xmgp1 tapb tapin vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmgp2 tapb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmgn1 tapb tapin mg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -31,7 +31,7 @@ cwb tapc vss 1f
 cwp inp vss 2f
 cwn inn vss 2f
 
-* clk: one edge with inp low, then the edge under test at tclk
+* clk, one edge with inp low and then the edge under test
 vclk clkin vss pulse(0 {vdd} {tclk-clk_period} 50p 50p {clk_width} {clk_period})
 xclkbuf clkin vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 xclkload clk vss vss vdd vdd clkr sky130_fd_sc_hd__buf_1
@@ -43,8 +43,7 @@ xrawload raw vss vss vdd vdd rawr sky130_fd_sc_hd__buf_1
 .control
 save v(vdd) v(inp) v(inn) v(clk) v(raw) v(xsamp.outm) v(xsamp.outp) i(vsamp)
 
-* crossing time, and clk delay from the start of its ramp at the default tclk of 12 ns
-* Every meas result goes to /dev/null, so that only the echoed figures reach stdout.
+* crossing time and clk delay at tclk = 12 ns
 tran 1p 12.5n
 meas tran vdd_v find v(vdd) at=0.5n > /dev/null
 let half = vdd_v / 2
@@ -63,11 +62,8 @@ set tcross = $&tcross
 set clk_delay = $&clk_delay
 set edge_ps = $&edge_ps
 
-* decision runs
-* Runs 0 and 1 check clean decisions 400 ps either side, runs 2 to 7 bisect for the flip,
-* and runs 8 to 32 step clk across it in 5 ps. A decision is clean when raw and both
-* latch outputs sit at rails 3 ns after clk. A failed end of the range counts as a dead
-* zone reaching 405 ps.
+* decision runs: both ends at 400 ps, six bisections, then 25 steps of 5 ps
+* A failed end of the range reads as a dead zone reaching 405 ps.
 set lower = -400
 set upper = 400
 set last_low = -405

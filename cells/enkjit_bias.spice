@@ -41,7 +41,7 @@ cwh hold vss 3f
 cwi inject vss 1f
 cwt trickle vss 1f
 
-* line currents, 2.5 uA into or out of each block's own diodes
+* line currents, 2.5 ua each
 xmlpc pchain nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the reference diode
 xmlnc nchain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the reference diode
 xmlpf pfast nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the reference diode
@@ -119,8 +119,8 @@ cwgn nboost vss 6f
 cwgp pboost vss 6f
 
 * replicas, each sixteen line mirrors into sixteen block diodes
-* Unit devices of the lines' own sizes keep the replica at the lines' final voltage at every corner; one
-* wide device of the same total width carries up to 48% more at slow_cold through the narrow-width effect.
+* Unit devices of the line sizes are used, because one wide device of the same total width carries up to
+* 48% more at slow_cold through the narrow-width effect.
 xmrpm1 prep nboost vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one line mirror
 xmrpm2 prep nboost vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one line mirror
 xmrpm3 prep nboost vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one line mirror

@@ -1,8 +1,8 @@
 .subckt enkjit_fastring vdd vss enable nbias pbias inp inn
 
-* local diodes, fed 2.5 uA each by the bias cell
-xmdn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the block diode of the revision 2 lines
-xmdp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the block diode of the revision 2 lines
+* local diodes
+xmdn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the reference diode at half its current
+xmdp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the reference diode at half its current
 xcn nbias vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pf, holds the line through the ring edges
 xcp pbias vdd sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 $ 0.5 pf to the source rail
 xmkn nbias enableb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, line to its rail in power-down
@@ -15,8 +15,8 @@ xmenp enableb enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xmenn enableb enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static load only
 
 * stage 1, starved nand with enable
-* Every switch is minimum. Wider switches, as in the first cut, kept both starved paths of a stage
-* conducting while its input slewed, and at fast_hot the ring fell to 150 MHz.
+* Every switch is minimum. Wider switches keep both starved paths of a stage conducting while its input
+* slews, which slows the ring to 150 MHz at fast_hot.
 xm1sp s1p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ rises, with the n source 550 mhz at tt
 xm1p n1 n7 s1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
 xm1e n1 enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds n1 high when stopped
@@ -74,7 +74,6 @@ cw6 n6 vss 1f
 cw7 n7 vss 2f
 
 * tap, nand with enable
-* Minimum devices keep the crowbar current small, because n4 has a slow starved edge.
 xmgp1 tapb n4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, crowbar on slow n4
 xmgp2 tapb enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds tapb high when stopped
 xmgn1 tapb n4 mg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, crowbar on slow n4

@@ -1,8 +1,8 @@
 .subckt enkjit_lcchain vdd vss enable clkb ctrl nbias pbias out enter mode
 
-* local bias diodes, fed 2.5 uA each by the bias cell
-xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the old shared diode at half its current
-xmbn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the old shared diode at half its current
+* local bias diodes
+xmbp pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the reference diode at half its current
+xmbn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the reference diode at half its current
 xcbp pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=7.5 $ 0.46 pf, holds the line through the stages' kicks
 xcbn nbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=7.5 $ 0.46 pf, holds the line through the stages' kicks
 
@@ -18,7 +18,7 @@ xmip2 enter enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xmin1 enter clkb im vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, matches pull-up
 xmin2 im enable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, matches pull-up
 
-* local ctrl buffers: ctrlb gates the nfet switches, mode the pfet switches and is read as the chain's mode
+* local ctrl buffers
 xmcbp ctrlb ctrl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives six switch gates
 xmcbn ctrlb ctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives six switch gates
 xmctp mode ctrlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives six switch gates

@@ -1,18 +1,3 @@
-"""Cycle-by-cycle comparison of whole-circuit runs of the top bench at one corner.
-
-make converge reruns the typical whole circuit with the other integrator and with a 5 ps
-maximum step. A gain that moved with either would be an artefact of the run, not amplification,
-so this compares each rerun with the reference run cycle by cycle, not only by its gain:
-
-    python3 -m enkjit.converge REFERENCE RUN [RUN ...]
-
-Each argument is a top bench's run folder (the one that holds whole/whole.txt). It prints, for
-each run against the reference, the gain and its difference in percent, the gain of each parity,
-the rms difference of the out period deviations of the same cycles, their correlation and the
-slope of the run's deviations on the reference's, and the mean latency from clk to out. Exits
-non-zero when a run cannot be read or its clk edges differ from the reference's.
-"""
-
 import argparse
 import sys
 from pathlib import Path
@@ -21,7 +6,7 @@ import numpy as np
 
 from enkjit import measure, spice, top
 
-# the clk of every run comes from the same seeded edges; more than this apart is another clock
+# clk edges further apart than this belong to another clock
 SAME_EDGE = 1e-12
 
 
@@ -34,7 +19,10 @@ def run_edges(folder, vdd):
 
 
 def compare(reference, run):
-    """Figures of run against reference; each is (clk edges, out edges) of the same cycles."""
+    """Figures of run against reference, both given as (clk edges, out edges) of the same cycles.
+
+    Raises MeasureError when the two runs were not driven by the same clk edges.
+    """
     clk_ref, out_ref = (np.asarray(edges, dtype=float) for edges in reference)
     clk_run, out_run = (np.asarray(edges, dtype=float) for edges in run)
     if clk_ref.shape != clk_run.shape or np.max(np.abs(clk_ref - clk_run)) > SAME_EDGE:

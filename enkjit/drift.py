@@ -1,8 +1,4 @@
-"""Code drift: the code found at 1.8 V and 27 C, run on the model at the ends of the ranges.
-
-Run by signoff as a command bench for each process corner. Every model run takes its delays
-from block runs of the same process at that supply and temperature.
-"""
+"""Code drift: the code found at 1.8 V and 27 C, on the model at the ends of the ranges."""
 
 import os
 import sys

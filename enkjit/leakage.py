@@ -1,9 +1,4 @@
-"""Library leakage of the timing logic, added to the transistor power-down current.
-
-Run as the off bench's post script: reads analog_na from the deck's log in $SIGNOFF_DIR,
-synthesises the RTL onto sky130_fd_sc_hd with Yosys, sums each cell's leakage from the
-typical Liberty, and prints logic_leakage_na and current_na.
-"""
+"""Library leakage of the timing logic, added to the transistor power-down current."""
 
 import json
 import os

@@ -105,7 +105,7 @@ def period_fit(input_edges, output_edges, previous_edge):
     """Per parity, the least-squares fit of each output period on the input period that it
     follows and on the one before: out(k) = c + now * in(k) + before * in(k - 1).
 
-    The edge lists are those of jitter_gain; previous_edge is the input edge before the first.
+    The edge lists are those of jitter_gain, and previous_edge is the input edge before the first.
     A chain switched at a fixed time after the earlier edge gives now = 1 + |s'| and
     before = -|s|, s being the latency's slope against the switch time for the edge that
     starts the output period and s' that for the edge that ends it. Returns

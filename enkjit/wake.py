@@ -1,10 +1,3 @@
-"""Tick counts of the counter rings per measurement window, from the wake deck's wake.txt.
-
-Run as the cntring_wake bench's post script in $SIGNOFF_DIR. Prints, for each window k, the two
-counts and the source gates of the even ring against its lines at the window's end, then the
-window in which the timing logic would leave warm-up (two sums in a row within one tick).
-"""
-
 import os
 import sys
 from pathlib import Path
@@ -22,7 +15,7 @@ WINDOWS = 7
 
 
 def rising(t, v, threshold):
-    """The first sample above threshold after each rise; the counts take ticks by sample, not interpolated."""
+    """Time of the first sample above threshold after each rise, not interpolated."""
     high = v > threshold
     return t[np.nonzero(~high[:-1] & high[1:])[0] + 1]
 

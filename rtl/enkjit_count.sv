@@ -1,9 +1,5 @@
 `timescale 1ns/1fs
 
-// One counter path on its own ring. In operation the rise of ctrl is this path's tick
-// target_start, which also drops run, and the fall of the other path's ctrl is this path's
-// tick target_end. Targets below 5 never fire, because the high count is read half a
-// prescaler cycle late.
 module enkjit_count (
     input  logic       tick,
     input  logic       rst_n,
@@ -20,6 +16,7 @@ module enkjit_count (
     output logic       fall_other
 );
 
+    // lower targets never fire, because the high count is read half a prescaler cycle late
     localparam int FIRST_CODE = 5;
 
     logic acknowledge;

@@ -195,8 +195,7 @@ def test_history_slopes_need_cycles_and_variation():
 
 
 def test_period_fit_recovers_the_two_coefficients():
-    # an edge's latency grows by 2.5 times the period before it, as in a chain switched a fixed
-    # time after the earlier edge with a slope of -2.5: out(k) = 3.5 in(k) - 2.5 in(k - 1)
+    # latency growing by 2.5 times the period before it
     generator = np.random.default_rng(7)
     inputs = 50e-9 + 20e-12 * generator.standard_normal(41)
     edges_in = np.concatenate(([0.0], np.cumsum(inputs)))

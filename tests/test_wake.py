@@ -20,7 +20,7 @@ def wake_columns(period_e, period_o):
 def test_counts_of_steady_rings():
     rows = wake.windows(wake_columns(2e-9, 2.5e-9), 1.8)
     assert len(rows) == wake.WINDOWS
-    # 200 ns windows: 100 rises of a 2 ns wave and 80 of a 2.5 ns wave, give or take the edge
+    # 100 rises of a 2 ns wave and 80 of a 2.5 ns wave in 200 ns, give or take the edge
     for count_e, count_o, pgate, ngate in rows:
         assert abs(count_e - 100) <= 1 and abs(count_o - 80) <= 1
         assert pgate == pytest.approx(-2.0) and ngate == pytest.approx(0.0)

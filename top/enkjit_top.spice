@@ -8,11 +8,11 @@
 * bias, one pair of line currents for each starved block
 xbias vdd vss enable pbias_chain nbias_chain pbias_fast nbias_fast pbias_ringe nbias_ringe pbias_ringo nbias_ringo enkjit_bias
 
-* clk gate: the pin's only load, so a running clk toggles nothing in power-down
+* clk gate as the pin's only load, to avoid toggling anything in power-down
 xclkgate clk enable vss vss vdd_logic vdd_logic clkb sky130_fd_sc_hd__nand2_1
 xclkrx clkb vss vss vdd_logic vdd_logic clk_rx sky130_fd_sc_hd__inv_2
 
-* jitter amplifier, with its own mode read where the edge enters and where it leaves
+* jitter amplifier
 xctrldrv ctrl_a vss vss vdd_logic vdd_logic ctrl sky130_fd_sc_hd__buf_4
 xchain vdd vss enable clkb ctrl nbias_chain pbias_chain out enter mode enkjit_lcchain
 xoutrx out vss vss vdd_logic vdd_logic out_rx sky130_fd_sc_hd__buf_1

@@ -3,7 +3,7 @@ enkjit counter ring block run
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* bench-side reference until the bias cell lands
+* bench-side reference
 iref vdd nbias 5u
 xdn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 iprf pbias vss 5u

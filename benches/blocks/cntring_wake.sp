@@ -1,17 +1,12 @@
 enkjit counter rings from enable, in the timing logic's measurement pattern
 
-* The bias cell and both counter rings start from enable at 20 ns. run follows the timing logic's
-* measurement: the synchroniser and 8 settle periods of the 50 ns clk, then 4 periods on and 1 off,
-* seven times. The post script counts each ring's ticks in each window; the logic leaves warm-up once
-* two sums in a row agree within one tick.
-
 vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 venable enable_in 0 pwl(0 0 20n 0 20.1n {vdd})
 xenable enable_in 0 0 vdd_logic vdd_logic enable sky130_fd_sc_hd__buf_1
 xbias vdd 0 enable pchain nchain pfast nfast pringe nringe pringo nringo enkjit_bias
 
-* the other blocks' lines, each into a local diode of the kind it feeds
+* other lines into local diodes
 xmpchain pchain pchain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnchain nchain nchain 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpfast pfast pfast vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

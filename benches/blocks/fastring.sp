@@ -7,7 +7,7 @@ vss vss 0 0
 ven enablein vss pwl(0 0 5n 0 5.2n {vdd} 600n {vdd} 600.2n 0)
 xenbuf enablein vss vss vdd vdd enable sky130_fd_sc_hd__buf_1
 
-* bias cell on its own supply branch; the other lines are loaded by their blocks' diodes and capacitors
+* bias cell on its own supply branch, other lines into block diodes and capacitors
 vbias vdd vddbias 0
 xbias vddbias vss enable pchain nchain pfast nfast pringe nringe pringo nringo enkjit_bias
 xdpc pchain pchain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -34,7 +34,6 @@ xrawload raw vss vss vdd vdd rawr sky130_fd_sc_hd__buf_1
 .control
 save v(vdd) v(inp) v(inn) i(vring) i(vbias)
 tran 5p 1.2u
-* Every meas result goes to /dev/null, so that only the echoed figures reach stdout.
 meas tran vdd_v find v(vdd) at=1n > /dev/null
 let half = vdd_v / 2
 set half = $&half

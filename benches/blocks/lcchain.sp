@@ -3,7 +3,7 @@ enkjit lcchain block bench
 vdd vdd 0 {vdd}
 vchain vdd vddc 0
 
-* bench-side line currents into the chain's own diodes, as the bias cell's lines give them
+* bench-side line currents
 iref_n vdd nbias dc 2.5u
 iref_p pbias 0 dc 2.5u
 
@@ -14,7 +14,7 @@ vclk clk 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 xgate clk enable 0 0 vdd vdd clkb sky130_fd_sc_hd__nand2_1
 xreceiver clkb 0 0 vdd vdd clkr sky130_fd_sc_hd__inv_2
 
-* ctrl: low and high levels and three pulses, set per run
+* ctrl levels and three pulses, set per run
 .param lo=0 hi=0
 .param ta_r=64n ta_f=108n tb_r=117n tb_f=158n tc_r=161n tc_f=200n
 vctrl ctrlin 0 pwl(0 {lo*vdd} {ta_r} {lo*vdd} {ta_r+100p} {hi*vdd} {ta_f} {hi*vdd} {ta_f+100p} {lo*vdd}
@@ -36,7 +36,7 @@ save v(vdd) v(clkb) v(ctrl) v(out) v(enter) v(xchain.s6) i(vchain)
 let stages = 6
 set stages = $&stages
 
-* fast mode: the edge entering at 60 ns, both of its edges, and the current
+* fast mode, edge entering at 60 ns
 tran 5p 125n 0 50p
 meas tran vdd_v find v(vdd) at=1n
 let half = vdd_v / 2
@@ -83,8 +83,7 @@ set low_s = $&low
 set tb_r = $&tb_r
 set tc_f = $&tc_f
 
-* mid-flight: ctrl rises 4 ns after the edge at 60 ns and falls 2 ns before the next one;
-* the edge at 110 ns gets ctrl late in the window, the one at 160 ns early, falling 1 ns after out
+* mid-flight, ctrl late for the edge at 110 ns and early for the one at 160 ns
 alterparam lo=0
 alterparam hi=1
 alterparam ta_r=64e-9

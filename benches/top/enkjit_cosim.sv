@@ -1,7 +1,5 @@
 `timescale 1ns/1fs
 
-// d_cosim face of the timing RTL: scalar ports, static codes as parameters, and a
-// flag that rises if any bridged input is ever unknown
 module enkjit_cosim #(
     parameter int CSTART  = 3,
     parameter int CEND    = 19,
@@ -29,8 +27,8 @@ module enkjit_cosim #(
     logic [1:0] dbug;
     logic       enable_logic;
 
-    // the bridges start every input at 0 before the flops wait on it, so the reset is
-    // given its falling edge here, once, at the start of the run
+    // the bridges start every input at 0 before the flops wait on it, so reset is given
+    // its falling edge here at the start of the run
     initial begin
         enable_logic = 1'b1;
         #1e-6 enable_logic = enable;
