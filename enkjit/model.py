@@ -43,6 +43,7 @@ class Report:
     clk: np.ndarray
     out: np.ndarray
     ctrl: np.ndarray
+    fall: np.ndarray
     cycles: list      # (time, bit_valid, bit, dbug) at each rise of the logic's clock
     ticks: tuple      # whole ticks in one clk period on each path's ring (even, odd), as the logic measured them
 
@@ -67,7 +68,7 @@ def write_edges(path, enable_ns, clk_ns):
 
 
 def read_report(path):
-    clk, out, ctrl, cycles, ticks = [], [], [], [], []
+    clk, out, ctrl, fall, cycles, ticks = [], [], [], [], [], []
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"model wrote no report at {path}")
@@ -80,6 +81,8 @@ def read_report(path):
                 out.append(float(words[1]))
             elif words[0] == "ctrl" and len(words) == 2:
                 ctrl.append(float(words[1]))
+            elif words[0] == "fall" and len(words) == 2:
+                fall.append(float(words[1]))
             elif words[0] == "ticks" and len(words) == 3:
                 ticks.append((int(words[1]), int(words[2])))
             elif words[0] == "cycle" and len(words) == 5 and len(words[4]) == 2:
@@ -90,7 +93,8 @@ def read_report(path):
             raise ModelError(f"{path}:{number}: cannot read {line!r}") from None
     if len(ticks) > 1:
         raise ModelError(f"{path}: the logic measured the period {len(ticks)} times")
-    return Report(np.array(clk), np.array(out), np.array(ctrl), cycles, ticks[0] if ticks else (0, 0))
+    return Report(np.array(clk), np.array(out), np.array(ctrl), np.array(fall), cycles,
+                  ticks[0] if ticks else (0, 0))
 
 
 def run(vvp, timing, edges, cstart, cend, folder, test_en=1):

@@ -121,11 +121,12 @@ module enkjit_model;
     always @(chain_exit) chain_out <= #(chain_out_ns) chain_exit & enable;
     assign #(out_ns) out_logic = chain_out;
 
-    // event report: clk and out rises, ctrl rises and the registered outputs
+    // event report
     always @(posedge clk)
         if (enable) $fdisplay(report_file, "clk %0.6f", $realtime);
     always @(posedge chain_out) $fdisplay(report_file, "out %0.6f", $realtime);
     always @(posedge ctrl_chain) $fdisplay(report_file, "ctrl %0.6f", $realtime);
+    always @(negedge ctrl_chain) $fdisplay(report_file, "fall %0.6f", $realtime);
     always @(posedge timing.operate)
         $fdisplay(report_file, "ticks %0d %0d", timing.target_start_e - cstart[7:0],
                   timing.target_start_o - cstart[7:0]);

@@ -1,8 +1,10 @@
 `timescale 1ns/1fs
 
 module enkjit_timing #(
-    parameter int SETTLE  = 8,
-    parameter int PERIODS = 4
+    parameter int SETTLE    = 5,
+    parameter int PERIODS   = 4,
+    parameter int ROUNDS    = 3,
+    parameter int FALL_LEAD = 3
 ) (
     input  logic       clk,
     input  logic       enable,
@@ -36,34 +38,45 @@ module enkjit_timing #(
 
     assign rst_n = sync[1];
 
-    // period measurement: both rings run for PERIODS clk periods, and the measurement repeats
-    // until two sums of their counts in a row agree within one tick. Each path then takes its
-    // own ring's count: under mismatch the rings' periods differ by several percent, and one N
-    // for both would put the slower ring's ctrl (N + cstart) times that difference late.
+    // period measurement
     typedef enum logic [1:0] {SETTLING, MEASURING, READING, OPERATING} state_t;
 
     state_t     state;
     logic [4:0] settle;
     logic [2:0] periods;
-    logic       measure, keep, have_sum, operate;
+    logic [1:0] rounds;
+    logic       measure, keep, have_sum, operate, agree;
     logic [8:0] sum, last_sum;
-    logic [7:0] count_e, count_o, target_start_e, target_start_o;
+    logic [7:0] count_e, count_o, ticks_e, ticks_o;
+    logic [7:0] target_start_e, target_start_o, target_end_e, target_end_o;
 
     assign operate = (state == OPERATING);
+    assign agree   = have_sum && (sum <= last_sum + 9'd1) && (last_sum <= sum + 9'd1);
+    assign ticks_e = count_e >> SHIFT;
+    assign ticks_o = count_o >> SHIFT;
 
-    // each reading sets both targets; the last one before operation is the one kept
+    function automatic logic [7:0] earlier(input logic [7:0] a, input logic [7:0] b);
+        return (a < b) ? a : b;
+    endfunction
+
+    // Each ring's fall target is the earlier of cend and FALL_LEAD ticks short of its own
+    // period, so that a slow ring cannot carry the fall past the next edge or stop before it.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
             keep           <= 1'b0;
             sum            <= 9'd0;
             target_start_e <= 8'd0;
             target_start_o <= 8'd0;
+            target_end_e   <= 8'd0;
+            target_end_o   <= 8'd0;
         end else begin
             keep <= (state == MEASURING);
             if (state == READING) begin
                 sum            <= 9'(count_e) + 9'(count_o);
-                target_start_e <= (count_e >> SHIFT) + 8'(cstart);
-                target_start_o <= (count_o >> SHIFT) + 8'(cstart);
+                target_start_e <= ticks_e + 8'(cstart);
+                target_start_o <= ticks_o + 8'(cstart);
+                target_end_e   <= earlier(8'(cend), ticks_e - 8'(FALL_LEAD));
+                target_end_o   <= earlier(8'(cend), ticks_o - 8'(FALL_LEAD));
             end
         end
 
@@ -72,6 +85,7 @@ module enkjit_timing #(
             state        <= SETTLING;
             settle       <= 5'd0;
             periods      <= 3'd0;
+            rounds       <= 2'd0;
             measure      <= 1'b0;
             have_sum     <= 1'b0;
             last_sum     <= 9'd0;
@@ -90,13 +104,15 @@ module enkjit_timing #(
                         measure <= 1'b0;
                     end else
                         periods <= periods + 3'd1;
+                // the last round's counts stand when the rounds never agree
                 READING:
-                    if (have_sum && (sum <= last_sum + 9'd1) && (last_sum <= sum + 9'd1)) begin
+                    if (agree || rounds == 2'(ROUNDS - 1)) begin
                         state <= OPERATING;
                     end else begin
                         state    <= MEASURING;
                         measure  <= 1'b1;
                         periods  <= 3'd0;
+                        rounds   <= rounds + 2'd1;
                         have_sum <= 1'b1;
                         last_sum <= sum;
                     end
@@ -126,13 +142,13 @@ module enkjit_timing #(
 
     enkjit_count path_e (
         .tick(tick_e), .rst_n(rst_n), .request(request_e), .operate(operate),
-        .measure(measure), .keep(keep), .target_start(target_start_e), .target_end(8'(cend)),
+        .measure(measure), .keep(keep), .target_start(target_start_e), .target_end(target_end_e),
         .ctrl_other(ctrl_o), .run(run_e), .count(count_e), .rise(rise_e), .fall_other(fall_o)
     );
 
     enkjit_count path_o (
         .tick(tick_o), .rst_n(rst_n), .request(request_o), .operate(operate),
-        .measure(measure), .keep(keep), .target_start(target_start_o), .target_end(8'(cend)),
+        .measure(measure), .keep(keep), .target_start(target_start_o), .target_end(target_end_o),
         .ctrl_other(ctrl_e), .run(run_o), .count(count_o), .rise(rise_o), .fall_other(fall_e)
     );
 

@@ -8,6 +8,7 @@ def test_model_report(cases):
     assert list(report.clk) == [125.0, 175.0, 225.0]
     assert list(report.out) == [133.1, 192.75]
     assert list(report.ctrl) == [176.2]
+    assert list(report.fall) == [206.5]
     assert report.cycles[1] == (175.4, 0, 1, "10")
     assert [cycle[3] for cycle in report.cycles] == ["00", "10", "10"]
     assert report.ticks == (28, 27)
