@@ -42,7 +42,7 @@ $(LAYOUT): $(VENV)/done $(wildcard layout/*.py)
 	$(PYTHON) layout/lcchain.py $@
 
 run: $(VENV)/done rtl layout
-	signoff sim signoff/enkjit.toml top --corner tt --samples 0
+	signoff sim signoff/enkjit.toml top --corner tt --samples 0 --out build/signoff/enkjit
 
 unit: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
@@ -53,24 +53,25 @@ signoff: $(VENV)/done rtl layout
 
 test: unit signoff
 
-# the gain again with the other integrator and with a 5 ps maximum step, typical corner, each
-# compared cycle by cycle with the gear run of make run (TYPICAL)
+# the gain again with the other integrator and at half the maximum step, typical corner, each
+# compared cycle by cycle with the run of make run (TYPICAL)
 converge: $(VENV)/done rtl layout
 	@test -f $(TYPICAL)/whole/whole.txt || { echo "no typical whole-circuit run in $(TYPICAL): make run first"; exit 1; }
 	signoff sim benches/design.toml top_trap --corner tt --samples 0 --out build/signoff/converge_trap
-	signoff sim benches/design.toml top_step5 --corner tt --samples 0 --out build/signoff/converge_step5
+	signoff sim benches/design.toml top_half_step --corner tt --samples 0 --out build/signoff/converge_half_step
 	$(PYTHON) -m enkjit.converge $(TYPICAL) build/signoff/converge_trap/spec/top_trap/tt \
-		build/signoff/converge_step5/spec/top_step5/tt
+		build/signoff/converge_half_step/spec/top_half_step/tt
 
 # the whole circuit at 1.98 V with the code found at 1.8 V and 27 C, the worst code-drift condition
 drift: $(VENV)/done rtl layout
 	signoff sim benches/design.toml top_drift --corner tt --at vdd=1.98 --samples 0 --out build/signoff/drift_whole
 
-# each block's shortest bench at the crossings of the ranges
+# each block's shortest bench at the crossings of the ranges, and the whole circuit at the slowest
 crossings: $(VENV)/done rtl layout
 	signoff sim benches/crossings.toml bias --out build/signoff/crossings_bias
 	signoff sim benches/crossings.toml sampler --out build/signoff/crossings_sampler
 	signoff sim benches/crossings.toml blocks --out build/signoff/crossings_blocks
+	signoff sim benches/crossings.toml top --corner ff_hot_high_rc --out build/signoff/crossings_top
 
 # datasheet plots from the top bench's typical run; needs doc/requirements.txt
 plots:

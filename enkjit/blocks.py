@@ -22,7 +22,7 @@ def deck(name, vdd, temp=None, ctrl_at=None):
             body, count = re.subn(rf"(?m)^set {key} = \S+$", f"set {key} = {fraction:.6f}", body)
             if count != 1:
                 raise spice.SimulationError(f"the {name} deck has no single {key} line")
-    lines = [f"enkjit {name} block run", *spice.header_lines(), f".param vdd={vdd}"]
+    lines = [f"enkjit {name} block run", *spice.header_lines(), f".param vdd={vdd}", ".options klu"]
     if temp is not None:
         lines.append(f".temp {temp}")
     return "\n".join([*lines, body, ".end", ""])

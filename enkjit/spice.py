@@ -8,6 +8,16 @@ from pathlib import Path
 import numpy as np
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+STATISTICS = {
+    "Transient timepoints": "points",
+    "Rejected timepoints": "rejected",
+    "Transient iterations": "iterations",
+    "Circuit Equations": "equations",
+    "Transient analysis time": "seconds",
+    "Transient load time": "load_seconds",
+    "Transient factor time": "factor_seconds",
+    "Transient solve time": "solve_seconds",
+}
 FAILURE = re.compile(r"(^error|fatal|no such vector|simulation\(s\) aborted|timestep too small)",
                      re.IGNORECASE)
 
@@ -101,3 +111,47 @@ def read_columns(path, names):
             raise SimulationError(f"{path}: no column {name}")
         columns[name] = data[:, header.index(name)]
     return columns
+
+
+def statistics(log_text):
+    """The transient's own figures from ngspice's rusage report, by the names in STATISTICS."""
+    found = {}
+    for line in log_text.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in STATISTICS:
+            try:
+                found[STATISTICS[name.strip()]] = float(value)
+            except ValueError:
+                raise SimulationError(f"cannot read the run statistic {line.strip()!r}") from None
+    missing = sorted(set(STATISTICS.values()) - set(found))
+    if missing:
+        raise SimulationError(f"the log holds no run statistics for {', '.join(missing)}")
+    return found
+
+
+def event_counts(path):
+    """Value changes of each event node in a VCD file that ngspice's eprvcd wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    names, counts, started, initial = {}, {}, False, False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "$var" and len(words) >= 5:
+            names[words[3]] = words[4]
+            counts[words[4]] = 0
+        elif words[0] == "$enddefinitions":
+            started = True
+        elif words[0] in ("$dumpvars", "$end"):
+            initial = words[0] == "$dumpvars"
+        elif not started or words[0].startswith("#"):
+            continue
+        elif line[0] in "01xz" and line[1:] in names:
+            counts[names[line[1:]]] += 0 if initial else 1
+        else:
+            raise SimulationError(f"{path}: cannot read {line!r}")
+    if not names:
+        raise SimulationError(f"{path} declares no event node")
+    return counts

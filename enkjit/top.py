@@ -1,8 +1,4 @@
-"""Top bench: block runs, tester procedure on the model, then the whole circuit.
-
-Run by signoff as a command bench, once for each corner and sample, from the project's root.
-Prints every figure as "name = number"; exits non-zero when a run fails.
-"""
+"""Top bench: block runs, tester procedure on the model, then the whole circuit."""
 
 import argparse
 import os
@@ -24,7 +20,8 @@ PERIOD = 50e-9
 SIGMA = 20e-12
 PROBE_STEP = 0.5e-9
 ENABLE_AT = 100e-9
-WAKE_EDGES = 29            # bias start-up, reset, settling and the period measurement
+# three measurement rounds, the bound, give the first bit_valid on the 25th clk rise
+WAKE_EDGES = 25
 SPARE_PERIODS = 2
 MEASURED_PERIODS = 50
 PROBE_PERIODS = 20
@@ -113,7 +110,7 @@ def whole_deck(vdd, method=None, max_step=None):
     title, body = DECK.read_text().split("\n", 1)
     body = body.replace("$ROOT", str(ROOT))
     if method:
-        body, count = re.subn(r"(?m)^\.options method=\w+$", f".options method={method}", body)
+        body, count = re.subn(r"(?m)^(\.options method=)\w+", rf"\g<1>{method}", body)
         if count != 1:
             raise spice.SimulationError("the deck has no single .options method line")
     if max_step:
@@ -235,6 +232,29 @@ def whole_figures(columns, edges, vdd):
     return figures
 
 
+def run_profile(folder):
+    """Where the whole-circuit run spent its time, from ngspice's statistics and event dump."""
+    stats = spice.statistics((folder / "whole.log").read_text(errors="replace"))
+    events = spice.event_counts(folder / "events.vcd")
+    matrix = stats["factor_seconds"] + stats["solve_seconds"]
+    figures = {
+        "sim_points": stats["points"],
+        "sim_rejected": stats["rejected"],
+        "sim_iterations_per_point": stats["iterations"] / stats["points"],
+        "sim_equations": stats["equations"],
+        "sim_seconds": stats["seconds"],
+        "sim_ms_per_point": 1e3 * stats["seconds"] / stats["points"],
+        "sim_load_pct": 100.0 * stats["load_seconds"] / stats["seconds"],
+        "sim_matrix_pct": 100.0 * matrix / stats["seconds"],
+        "sim_events": sum(events.values()),
+    }
+    ticks = [events.get(f"xtop.tick_{parity}_d") for parity in "eo"]
+    if None in ticks:
+        raise spice.SimulationError("the event dump holds no tick nodes")
+    figures["sim_tick_events"] = sum(ticks)
+    return figures
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(description="enkjit top bench")
     parser.add_argument("--method", choices=["gear", "trap"], help="integration method of the whole run")
@@ -268,7 +288,8 @@ def main(argv=None):
     gain_model = model_gain(report)
 
     # the chain's slope just around this code's switch time, printed beside the model's x
-    local = blocks.local_chain(vdd, folder, chain, switch_delta(report, timing))
+    delta = switch_delta(report, timing)
+    local = blocks.local_chain(vdd, folder, chain, delta)
     timing_local, x_local = blocks.chain_timing(local, ring)
     gain_model_local = model_gain(model.run(vvp, timing_local, edges_path, window.cstart,
                                             window.cend, folder / "model_local"))
@@ -280,6 +301,7 @@ def main(argv=None):
     spice.run(whole_deck(vdd, options.method, options.max_step), whole, "whole")
     columns = spice.read_columns(whole / "whole.txt", ["time", *[f"v({n})" for n in NODES], "i(vdd)"])
     figures = whole_figures(columns, edges, vdd)
+    figures.update(run_profile(whole))
 
     figures.update({
         "model_gain": gain_model,
@@ -297,6 +319,7 @@ def main(argv=None):
         "cstart": window.cstart,
         "cend": window.cend,
         "window_codes": len(window.codes),
+        "switch_fraction": delta / chain["core_fast_s"],
         "code_margin_ns": tester.margin_codes(window, window.cstart) * ring["tc_s"] * 1e9,
         "cpu_min": (time.process_time() - begun) / 60.0,
     })

@@ -64,7 +64,7 @@ def test_whole_deck_fills_in_only_models_supply_and_root(signoff_files):
 def test_whole_deck_takes_the_other_integrator_and_step(signoff_files):
     deck = top.whole_deck(1.8, method="trap", max_step="5p")
     assert ".options method=trap" in deck and "method=gear" not in deck
-    assert "tran 5p 5.25u 0 5p" in deck
+    assert "tran 5p 5.05u 0 5p" in deck
 
 
 def test_whole_deck_needs_the_signoff_files(monkeypatch):
@@ -76,7 +76,7 @@ def test_whole_deck_needs_the_signoff_files(monkeypatch):
 def report_with_ctrl(offset_ns):
     clk = 125.0 + 50.0 * np.arange(90)
     ctrl = clk[1:] + offset_ns + 0.5
-    return model.Report(clk, clk + 30.0, ctrl, [], 25)
+    return model.Report(clk, clk + 30.0, ctrl, np.array([]), [], (25, 25))
 
 
 def test_switch_delta_known_answer():

@@ -7,7 +7,7 @@ venable enable_in 0 pwl(0 0 20n 0 20.1n {vdd})
 xenable enable_in 0 0 vdd_logic vdd_logic enable sky130_fd_sc_hd__buf_1
 xbias vdd 0 enable pchain nchain pfast nfast pringe nringe pringo nringo enkjit_bias
 
-* the other blocks' lines, each into a local diode of the kind it feeds
+* other lines into local diodes
 xmpfast pfast pfast vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnfast nfast nfast 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpringe pringe pringe vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -15,13 +15,13 @@ xmnringe nringe nringe 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 xmpringo pringo pringo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnringo nringo nringo 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* clk from the bench buffer, first rise at 460 ns after the bias has settled
-vclk clk_in 0 pulse(0 {vdd} 460n 100p 100p 24.9n 50n)
+* clk, first rise at 260 ns: the lines settle within 202 ns at worst
+vclk clk_in 0 pulse(0 {vdd} 260n 100p 100p 24.9n 50n)
 xclk clk_in 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__buf_4
 xclkgate clk enable 0 0 vdd_logic vdd_logic clkb sky130_fd_sc_hd__nand2_1
 xclkrx clkb 0 0 vdd_logic vdd_logic clk_rx sky130_fd_sc_hd__inv_2
 
-* ctrl as the dac bridge gives it, one 50 ps ramp up at tctrl and down 30 ns later
+* ctrl as the dac bridge gives it
 .param tctrl=1
 vctrl ctrl_a 0 pwl(0 0 {tctrl} 0 {tctrl+50p} {vdd} {tctrl+30n} {vdd} {tctrl+30.05n} 0)
 xctrl ctrl_a 0 0 vdd_logic vdd_logic ctrl sky130_fd_sc_hd__buf_4
@@ -47,7 +47,7 @@ set run = 0
 while $run < 3
   alterparam tctrl = $tctrl
   reset
-  tran 5p 570n 450n 20p
+  tran 5p 370n 250n 20p
   let half = v(vdd)[0] / 2
   set half = $&half
   meas tran tclk when v(clk)=$half rise=2

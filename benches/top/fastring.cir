@@ -27,7 +27,7 @@ xcno nringo 0 sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 * 0.05% of a 1 ps run.
 .control
 save v(vdd) v(inp)
-tran 5p 600n 440n 5p
+tran 5p 390n 300n 5p
 let half = v(vdd)[0] / 2
 set half = $&half
 meas tran tfirst when v(inp)=$half rise=2
