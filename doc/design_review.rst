@@ -3,12 +3,11 @@ Design review
 
 The plan of enkjit was reviewed before design work by reviewers who had only the requirements
 and the plan. They worked concrete cases through it by hand, from the kit's Liberty and models
-and from the simulator's sources, and reported only faults that they could show. The first
-whole-circuit run added cases 12 to 15, and a review of the revised plan (period tracking,
-current-fed local bias lines, dbug from the chain's own mode) added cases 16 to 19. Cases 20 and
-21 were found in the project's own runs. The table keeps each failing case, its severity, the
-fix, and the test or run that covers it. Where nothing covers a case yet, the table says so, and
-the case stands on the pending list.
+and from the simulator's sources, and reported only faults that they could show. Rows 1 to 19
+carry the review's findings of those numbers. Rows P1 to P4 were found in the project's own runs.
+Rows 20 to 30 carry the findings on revision 3 of the plan. Each row keeps the failing case, its
+severity, the fix, and the test or run that covers it. Where nothing covers a case yet, the row
+says so, and the case stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -82,9 +81,7 @@ the case stands on the pending list.
    * - 9
      - The whole-circuit run takes 25 to 60 min on one thread.
      - blocks every top row by time-out
-     - The run is 5.25 us with 20 history-probe periods. With the extracted chain and the faster
-       fast ring it takes about 45 min of CPU, above the 30 min aim, so the top bench is given
-       90 min.
+     - The top bench has its own time-out (signoff/enkjit.toml); its cost is row 25's.
      - the top bench prints cpu_min; the aim stands on the pending list (top_cpu_time)
    * - 10
      - CI as a whole misses its 30 min aim.
@@ -169,31 +166,105 @@ the case stands on the pending list.
      - The gain run ends with 20 history-probe periods of 50 ns +- 0.5 ns, signs from a fixed
        seed. The slopes on P(n-1) and P(n-2) are fitted per parity on those cycles.
      - top bench prints ctrl_history and its standard error (ctrl_history_se)
-   * - 20
+   * - P1
      - Codes that set ctrl while the current edge is still in the chain read 2'b10 on every
        cycle but give a gain of 1. The centre of all passing codes falls between two groups.
      - blocks the gain of a shipped die
      - The tester procedure takes the highest group of consecutive passing codes and its
        centre. With period tracking the lower group would need a negative code.
      - tests/test_tester.py, with both groups in one case
-   * - 21
+   * - P2
      - The chain's latency against the switch time falls along a staircase: on the extracted
        chain at tt the local slope ran from 1.45 to 5.68 with a period of two stage delays, so
        the gain depends on where in a stage the code puts ctrl.
      - costs gain margin at some codes, and model_match
      - See doc/failures/lcchain-slope-ripple.rst.
      - the lcchain bench takes x as a least-squares slope over ten switch times
-   * - 22
+   * - P3
      - The counter rings' stage nodes floated with enable low: 14848 nA of power-down current in
        the CI run of b05fdb5.
      - blocks powerdown_current
      - A minimum clamp on each stage holds the stopped ring's own state while go is low; the
        sources were widened by 4.5% to keep Tc.
      - off bench, row powerdown_current (doc/failures/cntring-powerdown-float.rst)
-   * - 23
+   * - P4
      - The n source gate of each counter ring was sampled through one minimum nfet, which at
        slow_cold left it 17 mV low, so the counts crept and warm-up ended late.
      - blocks wake-up at slow_cold
      - A transmission gate of 1.5 um devices.
      - wake bench (benches/design.toml cntring_wake) and row wakeup at every corner
        (doc/failures/cntring-wake-switch.rst)
+   * - 20
+     - The gain follows where ctrl lands on the chain's latency staircase, not x.
+     - blocks jitter_gain on some dies, and model_match
+     - The linear chain of revision 3; not built yet.
+     - rows jitter_gain and jitter_gain_mismatch over the corners and samples, and model_match
+       (pending); the chain linearity row is not built yet (pending lcchain_linearity)
+   * - 21
+     - A fixed fall width fails at a crossing, and can leave ctrl high.
+     - blocks dbug_window and function at ff, 1.98 V, 85 C, high R and C
+     - ctrl_p falls on the other path's ring at the earlier of tick cend and tick N_p' - 3
+       (FALL_LEAD in rtl/enkjit_timing.sv). The fall target is at most N_p' - 3, below the
+       N_p' + cstart at which that ring stops, so ctrl always falls.
+     - rows fall_after_exit, fall_before_entry and window_codes at every corner and sample; the
+       window on the model at the crossings and the top bench at ff, 1.98 V, 85 C, high R and C
+       (make crossings, doc/crossings.rst); the logic bench's case with cend beyond N is not
+       built yet (pending enkjit:spec:logic_bench)
+   * - 22
+     - A fixed 300 ps stands in for the logic on the ctrl path.
+     - breaks the rule against ideal delays between blocks
+     - The ctrl output stage in kit cells; not built yet.
+     - not covered yet (pending ctrl_stage)
+   * - 23
+     - dbug[1] reads 1 on a cycle whose switch came after the edge left.
+     - hides an unamplified cycle at the window's upper edge
+     - Capture against the last starved stage; not built yet.
+     - not covered yet (pending dbug_capture)
+   * - 24
+     - ctrl follows the supply after the measurement, and the measurement had no bound.
+     - costs margin; an unbounded wake-up
+     - At most three rounds (ROUNDS in rtl/enkjit_timing.sv); the last round's counts stand when
+       the rounds still disagree. The drift bench's shift of ctrl per mV is not built yet.
+     - row wakeup at every corner and sample; the logic bench's disagreeing-rounds case and the
+       drift bench's supply figures are not built yet (pending enkjit:spec:logic_bench,
+       drift_supply_step)
+   * - 25
+     - A whole-circuit corner run cost 60 to 87 min of CPU.
+     - CI near its 120 min hard limit
+     - Profile first, KLU, the step set by the gain's convergence, a warm-up of 5 periods, block
+       runs that start 200 ns earlier, and a shorter off bench (doc/design_runs.rst).
+     - the profile and the cost of CI's benches (doc/design_runs.rst, Run cost); pending
+       top_cpu_time
+   * - 26
+     - Four measurement rounds do not fit the wake-up limit.
+     - blocks wakeup on a die that needs the rounds the bound allows
+     - At most three rounds; the whole-circuit clock gives 25 plain periods, which hold the first
+       bit_valid at the bound (clk edge 24).
+     - row wakeup at every corner and sample; the logic bench's disagreeing-rounds case is not
+       built yet (pending enkjit:spec:logic_bench)
+   * - 27
+     - A slow ramp on the switch gates does not spread the switching.
+     - would leave the linearity row unmet
+     - With the linear chain; not built yet.
+     - not covered yet (pending lcchain_linearity)
+   * - 28
+     - No single F keeps both fall margins on the slow side of the range.
+     - blocks fall_before_entry and the window at the crossing
+     - F = 3, checked at the worst fraction of the count for every Tc where N_p' - F governs
+       (python3 -m enkjit.window --lead, doc/crossings.rst). x L_f within 40 ns at the crossings
+       comes with the linear chain.
+     - rows fall_before_entry and window_codes; the crossing's top bench run (doc/crossings.rst);
+       pending slow_flight_budget
+   * - 29
+     - The time step cannot rise far while the bridges quantise ctrl.
+     - blocks the CPU target
+     - The ctrl output stage in kit cells; not built yet.
+     - row ctrl_rms and the convergence runs at the chosen step (doc/design_runs.rst); pending
+       ctrl_stage
+   * - 30
+     - The only code of a one-code window switches the chain where it does not amplify.
+     - blocks jitter_gain at a condition inside the specification's ranges
+     - The fall rule of row 21 widens the window; the tester sets the centre of the highest group.
+     - rows switch_fraction and switch_fraction_mismatch (the code's switch between 0.15 and 0.85
+       of the fast flight, model); the top bench at ff, 1.98 V, 85 C, high R and C
+       (make crossings, doc/crossings.rst)
