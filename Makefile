@@ -49,6 +49,7 @@ unit: $(VENV)/done
 
 signoff: $(VENV)/done rtl layout
 	@echo "pending:"; cat signoff/pending
+	signoff lock
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
