@@ -4,7 +4,8 @@ Runs at the crossings of the ranges
 The corners of the specification put the slow process with low supply and cold, and the fast
 process with high supply and hot. The runs below take each block's shortest bench to the other
 combinations that the ranges allow, outside CI. `make crossings` runs the bias bench, the sampler
-bench and the block runs of the chain and the rings at three of them (benches/crossings.toml).
+bench and the block runs of the chain and the rings at three of them, and the whole circuit at the
+slowest (benches/crossings.toml).
 
 Bias cell and fast ring
 -----------------------
@@ -80,8 +81,7 @@ Whole run of make crossings
 ---------------------------
 
 `signoff sim benches/crossings.toml` over bias, sampler and blocks, at commit a590b7c with the
-drawn chain, each at normal priority with three cores, beside the design runs of
-doc/design_runs.rst (the same commands as `make crossings`, with run folders of their own).
+drawn chain (the first three commands of `make crossings`); the circuits have not changed since.
 
 Bias bench: start_ns 42.8, 53.9 and 62.6 and settle_ns 125.8, 103.7 and 119.1 at the three
 crossings, as in the table above.
@@ -154,8 +154,15 @@ x stays above 3.0 and the fast ring above 300 MHz at every crossing. L_f/Tc miss
 cut the bias cell's line currents: the chain slows to an L_f of 10.99 ns, near the top of its
 6 to 11 ns budget, and the counter ring to a Tc of 2.89 ns, 17 ticks to a clk period.
 
-The tester procedure on the model with these block runs (`python3 -m enkjit.window` on the three
-run folders) finds:
+Tester window with the fall rule
+--------------------------------
+
+The tester procedure on the model with these block runs and the logic's fall rule (ctrl falls at
+the earlier of tick cend and tick N' - 3 of the other ring), from `python3 -m enkjit.window --lead 3`
+on the three run folders. The switch is the code's switch time after the edge enters the chain,
+over the fast flight. The last column is the least time from the fall to the next edge's entry over
+counter periods swept from the shortest at which N' - 3 governs to 15% beyond the run's own, which
+puts the count at every fraction.
 
 .. list-table::
    :header-rows: 1
@@ -163,23 +170,45 @@ run folders) finds:
    * - corner
      - passing codes
      - code set
+     - switch
+     - N
+     - fall after exit, before entry
+     - least before entry where N' - 3 governs
    * - ss, 1.62 V, -20 C, low R and C
      - 0 to 3
      - 1
+     - 0.39
+     - 34
+     - 9.50 ns, 23.37 ns
+     - 6.66 ns
    * - ff, 1.62 V, 85 C, low R and C
      - 1 to 3
      - 2
+     - 0.47
+     - 40
+     - 9.54 ns, 26.68 ns
+     - 6.95 ns
    * - ff, 1.98 V, 85 C, high R and C
-     - 1 only
-     - 1
+     - 2 to 4
+     - 3
+     - 0.63
+     - 17
+     - 17.53 ns, 9.93 ns
+     - 6.47 ns
 
-At ff, 1.98 V, 85 C, high R and C the window is one code: the fall of ctrl at tick cstart + 16
-comes after the next edge has entered. The cause, the widths tried and the fix proposed are in
-doc/failures/crossing-window-fixed-width.rst, and the miss stands on the pending list
-(crossing_window). No whole-circuit run was made at the crossings. The crossing ff, 1.62 V, 85 C,
-high R and C of the first table was not part of this run.
+At ff, 1.98 V, 85 C, high R and C the ring counts 17 ticks, so tick N' - 3 governs the fall, and
+the window holds three codes with the code's switch at 0.63 of the fast flight. A fall lead of 2
+ticks left 4.68 to 4.84 ns before the next edge in the same sweep over the corners, samples and
+crossings, under
+the 5 ns of fall_before_entry, so the logic takes 3 (doc/failures/crossing-window-fixed-width.rst).
 
-An earlier try at the lowest priority beside the CI run of commit 2a7d741 timed out on two
-sampler and two block runs, starved of CPU, and ran its one finished block run on the chain's
-schematic, which has carried no wire load since the layout landed; it is replaced by the run
-above.
+Whole circuit at ff, 1.98 V, 85 C, high R and C
+-----------------------------------------------
+
+`make crossings` runs the top bench there (`signoff sim benches/crossings.toml top --corner
+ff_hot_high_rc`): block runs, tester procedure on the model, and the whole circuit with the code so
+found.
+
+@CROSSTOP@
+
+The crossing ff, 1.62 V, 85 C, high R and C of the first table was not part of these runs.

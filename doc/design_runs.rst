@@ -1,102 +1,213 @@
-Design runs outside CI: convergence and code drift on the whole circuit
-======================================================================
+Design runs outside CI: run cost, convergence and code drift
+=============================================================
 
-Two kinds of whole-circuit run that CI does not make, each at tt on the extracted LC chain with the
-other blocks on their schematics, on one thread, from benches/design.toml. The circuits, the logic
-and the benches are those of commit 2a7d741; the runs were made on commits 5e0d2c9 and a590b7c,
-which changed only the configurations, the top bench's time-out and documents.
+Whole-circuit runs that CI does not make, each at tt on the extracted LC chain with the other
+blocks on their schematics, on one thread.
 
-Convergence of the gain (make converge)
----------------------------------------
+Run cost
+--------
 
-The gain must not move with the integrator or the time step. The reference is the gear run with
-the top bench's own step (a 10 ps maximum step) of the CI run of commit 2a7d741 at tt. The design
-bench top_trap runs the same deck with trapezoidal integration, and top_step5 with a 5 ps maximum
-step; the block runs, the tester and the code (cstart 2, cend 18) are the same in all three, so only
-the whole-circuit run differs. `python3 -m enkjit.converge` compares each with the reference cycle
-by cycle on the same 50 measured clk periods.
+Where a tt whole-circuit run spends its time, from ngspice's own statistics (`rusage all` in
+benches/top/whole.sp, printed by the top bench as sim_*) and its event dump (eprvcd). Before: the
+design of commit 046dfed (Gear, 10 ps, Sparse 1.3, 5.25 us, warm-up of 8 periods), run with those
+two lines added, with one to three other runs beside it. After: the step study's reference run
+below (KLU, 10 ps, 5.05 us), with four to six other whole-circuit runs sharing the eight cores.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - gear, 10 ps (CI)
-     - trapezoidal, 10 ps
-     - gear, 5 ps
-   * - gain
-     - 4.979
-     - 5.094 (+2.3%)
-     - 4.993 (+0.3%)
-   * - gain of the even and odd cycles
-     - 4.79, 5.18
-     - 4.77, 5.42
-     - 4.72, 5.27
-   * - fit of out(n) on in(n) and in(n - 1), even cycles
-     - 3.90, -2.95
-     - 3.81, -3.01
-     - 3.89, -2.86
-   * - same, odd cycles
-     - 3.91, -2.82
-     - 4.22, -2.80
-     - 3.99, -2.89
-   * - fit residual, even and odd cycles
-     - 9.4 ps, 11.1 ps
-     - 13.3 ps, 11.1 ps
-     - 6.5 ps, 6.9 ps
-   * - rms of the out period deviations
-     - 107.9 ps
-     - 
-     - 
-   * - rms difference of the out period deviations from the reference, same cycles
-     - 
-     - 17.7 ps
-     - 14.4 ps
-   * - correlation with the reference, and slope on it
-     - 
-     - 0.987, 1.010
-     - 0.991, 0.994
-   * - mean latency, clk to out
-     - 17.214 ns
-     - 17.220 ns
-     - 17.229 ns
-   * - fall after exit, before entry
-     - 12.71 ns, 20.07 ns
-     - 12.70 ns, 20.07 ns
-     - 12.68 ns, 20.07 ns
-   * - ctrl_rms_ps
-     - 2.87
-     - 2.90
-     - 1.40
-   * - CPU time of the top bench
-     - 87.2 min (beside seven other runs)
-     - 74.5 min (design run)
-     - 103.0 min (beside one to four other runs)
+     - before
+     - after
+   * - time points (rejected)
+     - 528,467 (820)
+     - 508,360 (790)
+   * - Newton iterations a point
+     - 3.34
+     - 3.35
+   * - transient CPU time
+     - 3146 s
+     - 3794 s
+   * - CPU time a point
+     - 5.95 ms
+     - 7.46 ms
+   * - device evaluation (load)
+     - 68.3%
+     - 72.7%
+   * - matrix factor and solve
+     - 22.6%
+     - 13.1%
+   * - truncation error and the rest (bridges, d_cosim, output)
+     - 9.1%
+     - 14.2%
+   * - events through the bridges and d_cosim (of them ticks)
+     - 7,869 (6,436)
+     - 7,765 (6,370)
+   * - circuit equations
+     - 3,382
+     - 3,382
+   * - top bench CPU time, block runs and tester included
+     - 61 min
+     - 70.5 min
 
-The gain is a converged figure: it moves by +2.3% with trapezoidal integration and by +0.3% with
-a 5 ps step, both within the 3% asked of it (top_trap at commit 5e0d2c9, top_step5 at commit
-a590b7c). Cycle by cycle, the out period deviations of the same 50 cycles follow the reference's
-with correlations of 0.987 and 0.991 and slopes of 1.010 and 0.994, and the mechanism is the same in
-all three runs: each out period is about 3.8 to 4.2 times its own clk period less 2.8 to 3.0 times
-the one before, as the chain switched at a fixed time after the earlier edge gives. The rms
-differences of 17.7 ps and 14.4 ps against deviations of 108 ps are the runs' numerical noise. It
-adds in quadrature, so it moves the whole gain little, but the gain of one parity's 25 cycles moves
-by up to 4.7% (odd cycles, trapezoidal).
+The events are about one for every 60 time points, so the bridges and the co-simulation cost
+little; the cost is the device evaluation at nearly every point sitting at the maximum step. The
+per-point cost depends on the load of the machine: the new deck at 12 ps took 5.25 ms a point and
+45.5 min for the whole top bench with two to four other runs beside it, and 7.0 to 7.6 ms a point
+at 10 and 11 ps with four to six. KLU cuts the matrix work to about half; the points and the
+load of the machine decide the rest.
 
-The time step shows in ctrl's timing: ctrl_rms_ps falls from 2.87 ps to 1.40 ps with the 5 ps step,
-and the fit residuals from 9 to 11 ps to about 7 ps. So most of the 2.87 ps that CI reads is the
-10 ps step's, not the circuit's. The project's row (4 ps or less) is met in both. The CI runs keep
-the 10 ps step.
+Devices of each block in the whole-circuit deck (counted from the run's netlist; nodes are each
+block's internal nets, not counting the devices' own):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - kit transistors
+     - kit capacitors and resistors
+     - other capacitors
+     - nodes
+   * - LC chain, extracted
+     - 84
+     - 2
+     - 302 (parasitics)
+     - 216
+   * - bias cell
+     - 148
+     - 2
+     - 30
+     - 30
+   * - counter ring (two)
+     - 107 each
+     - 4 each
+     - 25 each
+     - 59 each
+   * - fast ring
+     - 54
+     - 2
+     - 14
+     - 30
+   * - sampler
+     - 22
+     -
+     - 7
+     - 12
+   * - kit logic cells at the edge of the logic and in the bench (19 cells)
+     - 98
+     -
+     -
+     -
+
+Cuts tried on a 1.6 us tt run of the same deck (the old design; one to three such runs shared the
+cores, so the times compare only roughly):
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - time points (rejected)
+     - CPU time
+     - result
+   * - Gear, 10 ps, Sparse (before)
+     - 160,856 (226)
+     - 832 s
+     - reference
+   * - KLU, 10 ps
+     - 160,859 (229)
+     - 670 s
+     - edges within 0.03 ps of the reference; kept
+   * - KLU, 12 ps
+     - 134,425 (350)
+     - 637 s
+     - taken to the step study below
+   * - KLU, 10 ps, device bypass
+     - 160,777 (216)
+     - 567 s
+     - bit_valid 250 ns late, mode edges lost (doc/failures/top-run-bypass.rst)
+   * - Gear, 20 ps
+     - 85,756 (3,454)
+     - 511 s
+     - ctrl would carry about 5.8 ps rms, the step over the square root of 12
+   * - Gear, 100 ps, steps left to the truncation error
+     - 80,457 (25,034)
+     - 521 s
+     - steps of 20 ps on average, too coarse for ctrl
+
+The block runs now start 200 ns earlier (chain and counter ring at 260 ns, fast ring read from
+300 ns), 30% and more after the slowest settling of the local lines (bias_settle). The block
+figures of the blocks bench at tt and slow_cold (`signoff sim benches/design.toml blocks`) moved by
+0.07% or less. The off bench keeps its 200 ps step (doc/failures/off-bench-coarse-step.rst), takes
+KLU, and starts each enable pulse right after the read before it: held low and the first two
+phases read as before (4.71, 6.62 and 6.67 nA at tt), while the two later phases read 5.6 nA
+against 6.2 and 6.7 nA before, since the currents read 2 us after a drop still carry the history
+of the pulses before it.
+
+The cost of CI's benches is in the datasheet (Run cost).
+
+Time step and integrator (make converge)
+----------------------------------------
+
+The gain must not move with the integrator or the time step. For each maximum step the top bench
+ran with Gear, with trapezoidal integration and at half the step; the block runs, the tester and the
+code (cstart 2, cend 18) are the same in every run, so only the whole-circuit run differs.
+`python3 -m enkjit.converge` compares each with the Gear run cycle by cycle on the same 50 measured
+clk periods. The runs are `python3 -m enkjit.top [--method trap] [--max-step S]` under `signoff sim`
+at tt with the configuration of benches/design.toml, made from the sources of the commit that set
+the KLU deck, before its block runs were moved 200 ns earlier (which leaves these block figures
+and the code as they are).
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step
+     - Gear gain
+     - trapezoidal, change
+     - half the step, change
+     - ctrl_rms_ps, Gear
+     - rms out difference, trapezoidal and half step
+   * - 12 ps
+     - 5.099
+     - 4.876, -4.4%
+     - 5.069 (6 ps), -0.6%
+     - 3.95
+     - 23.5 ps, 17.7 ps
+   * - 11 ps
+     - 5.192
+     - 5.073, -2.3%
+     - 5.003 (5.5 ps), -3.6%
+     - 3.11
+     - 20.2 ps, 14.7 ps
+   * - 10 ps
+     - 5.061
+     - 5.118, +1.1%
+     - not run at 5 ps; 5.003 (5.5 ps), -1.2%
+     - 2.54
+     - 14.2 ps, 16.1 ps (5.5 ps)
+
+The out period deviations of the same cycles have an rms of 110 to 113 ps, and the differences
+between runs (14 to 24 ps) are the runs' numerical noise, most of it ctrl's quantisation by the
+bridges. It adds in quadrature and moves the 50-cycle gain by a few percent either way. At 12 ps
+the trapezoidal run moves the gain by 4.4%, and at 11 ps the run at 5.5 ps moves it by 3.6%, both
+outside the 3% asked, so neither step is taken. At 10 ps the trapezoidal run moves the gain by
++1.1%; the run at 5 ps was stopped unfinished for want of time, and the nearest, at 5.5 ps, reads
+-1.2%. The deck takes 10 ps, with ctrl_rms at 2.54 ps against the 4 ps row. Cycle by cycle the mechanism is the same
+in every run: each out period is about 3.7 to 4.3 times its own clk period less 2.7 to 3.1 times
+the one before (fit_now, fit_before), as the chain switched at a fixed time after the earlier edge
+gives. The gain of one parity's 25 cycles moves by up to 5.9% (even cycles, trapezoidal at 11 ps).
+The 10 ps and 11 ps runs took 65 to 71 min of CPU each, the 5.5 ps run 119 min.
 
 Code drift on the whole circuit (make drift)
 --------------------------------------------
 
-The drift bench (signoff/enkjit.toml, on the model with block runs) reads 0 missed cycles at 1.62 V,
-1.98 V, -20 C and 85 C with the code found at 1.8 V and 27 C, at every process corner. Of those
-conditions, 1.98 V moves the counter ring most: the logic counts 25 ticks in a clk period there
-against 31 at 1.8 V (drift bench, CI run of commit 2a7d741). So the whole circuit was run there:
-`signoff sim benches/design.toml top_drift --corner tt --at vdd=1.98 --samples 0`, at commit
-a590b7c, which runs the block runs and the tester at 1.8 V and 27 C, and the block runs and the
-whole circuit at 1.98 V with the code so found (cstart 2, cend 18; three passing codes at 1.8 V).
+Of the drift bench's conditions, 1.98 V moves the counter ring most, so the whole circuit was run
+there: `signoff sim benches/design.toml top_drift --corner tt --at vdd=1.98 --samples 0`, which
+runs the block runs and the tester at 1.8 V and 27 C, and the block runs and the whole circuit at
+1.98 V with the code so found (cstart 2, cend 18). The run is of commit a590b7c, whose logic waited
+8 clk periods before the measurement and let ctrl fall at tick cend; it was not made again for the
+warm-up of 5 periods and the fall rule. At 1.98 V the ring counts 25 ticks in a clk period, so
+tick cend (18) still comes before tick N - 3 (22) and the fall is where it was; the shorter
+warm-up moves only the wake-up.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,7 @@ cdbug0 dbug0 0 5f
 .control
 save v(clk) v(enable) v(xtop.ctrl) v(xtop.mode) v(xtop.enter) v(xtop.out) v(bit) v(bit_valid)
 + v(dbug1) v(dbug0) v(unknown) i(vdd)
-tran 5p 5.05u 0 11p
+tran 5p 5.05u 0 10p
 rusage all
 eprvcd xtop.clk_d xtop.enable_d xtop.enter_d xtop.out_d xtop.mode_enter_d xtop.mode_exit_d xtop.tick_e_d
 + xtop.tick_o_d xtop.raw_d xtop.run_e_d xtop.run_o_d xtop.ctrl_d xtop.bit_d xtop.bit_valid_d xtop.dbug1_d
