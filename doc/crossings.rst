@@ -209,6 +209,61 @@ Whole circuit at ff, 1.98 V, 85 C, high R and C
 ff_hot_high_rc`): block runs, tester procedure on the model, and the whole circuit with the code so
 found.
 
-@CROSSTOP@
+The run was made at commit da590d0 with an 11 ps maximum step (the deck's step then; CI now runs
+10 ps), with nine other whole-circuit runs sharing the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff, 1.98 V, 85 C, high R and C
+     - limit
+   * - code (cstart, cend), window on the model
+     - 3, 19; 3 codes
+     - at least 3 codes (project)
+   * - switch_fraction (model)
+     - 0.63
+     - 0.15 to 0.85 (project)
+   * - N_e, N_o (model)
+     - 17, 17
+     -
+   * - dbug misses in the gain run
+     - 0
+     - 0
+   * - gain
+     - 4.09
+     - at least 3.0
+   * - fit of out(n) on in(n) and in(n - 1), even and odd cycles
+     - 3.33, -2.25; 3.17, -2.31
+     -
+   * - model gain, two-point x; with the chain's slope at the code
+     - 5.30; 3.76
+     -
+   * - x, x_local
+     - 4.14, 3.06
+     -
+   * - fall after exit, before entry
+     - 19.1 ns, 9.7 ns
+     - 2 ns, 5 ns (project)
+   * - ctrl_rms_ps, ctrl_history (standard error)
+     - 3.32, 0.0013 (0.0010)
+     - 4, 0.05 (project)
+   * - minority bits among valid bits
+     - 20 of 50
+     - at least 10
+   * - wake-up
+     - 0.975 us
+     - at most 1.5 us
+   * - active current, analog blocks
+     - 169.7 uA
+     -
+   * - CPU time of the top bench
+     - 70.5 min
+     -
+
+The whole circuit runs through this crossing: every cycle of the gain run reads 2'b10, the fall
+comes 9.7 ns before the next edge enters (tick N' - 3 governs, at 17 ticks to a clk period), and
+the gain is 4.09 with the switch at 0.63 of the fast flight. The fit gives out(n) = 3.33 in(n) -
+2.25 in(n - 1), the mechanism of the gain equation.
 
 The crossing ff, 1.62 V, 85 C, high R and C of the first table was not part of these runs.

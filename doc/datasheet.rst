@@ -88,11 +88,10 @@ warm-up.
 Figures
 -------
 
-Every figure on this page is from the CI run of commit 2a7d741 (`.ci/run` in a clean clone with
-an empty HOME, 105 min of wall time on eight cores), unless a line names another run. The typical
-and corner figures are the same as in the CI run of db63a9d, whose logic counted one N for both
-paths: with matched rings both paths count the same ticks. The LC chain
-is its extracted netlist in every whole-circuit run.
+Every figure in this section is from the CI run of commit 03eccbe: `.ci/run` in a clean clone with an
+empty HOME, 87.7 min of wall time on eight cores. "extracted" is the whole circuit with the LC
+chain's extracted netlist and the other blocks on their schematics; "model" is the real-number
+model on block runs of the same corner; "schematic" is a block run on schematics.
 
 .. list-table::
    :header-rows: 1
@@ -104,9 +103,9 @@ is its extracted netlist in every whole-circuit run.
      - limit or budget
      - source
    * - gain
-     - 4.98
-     - 6.44
-     - 7.01
+     - 5.06
+     - 6.69
+     - 6.67
      - at least 3.0; stretch 5 at tt
      - extracted
    * - dbug_misses (cycles)
@@ -115,16 +114,16 @@ is its extracted netlist in every whole-circuit run.
      - 0
      - 0
      - extracted
-   * - minority_bits (of valid_bits)
-     - 21 of 50
-     - 23 of 50
-     - 25 of 50
+   * - minority_bits (of 50 valid bits)
+     - 20
+     - 18
+     - 21
      - at least 10
      - extracted
    * - wakeup_us
-     - 1.125
-     - 1.125
-     - 1.125
+     - 0.975
+     - 0.975
+     - 0.975
      - at most 1.5
      - extracted
    * - active_ua
@@ -134,15 +133,15 @@ is its extracted netlist in every whole-circuit run.
      - at most 220 at tt
      - extracted
    * - ctrl_rms_ps
-     - 2.87
-     - 2.76
-     - 2.89
+     - 2.54
+     - 2.86
+     - 3.09
      - at most 4
      - extracted
-   * - ctrl_history (standard error)
-     - 0.0041 (0.0020)
-     - 0.0104 (0.0003)
-     - 0.0070 (0.0040)
+   * - ctrl_history, its standard error
+     - 0.0025, 0.0023
+     - 0.0066, 0.0028
+     - 0.0066, 0.0037
      - at most 0.05
      - extracted
    * - fall_after_exit_ns, fall_before_entry_ns
@@ -152,204 +151,313 @@ is its extracted netlist in every whole-circuit run.
      - at least 2 and 5
      - extracted
    * - parity_skew_ps
-     - -1.2
-     - 1.9
      - -0.1
-     -
+     - 0.6
+     - 0.1
+     - 
      - extracted
-   * - model_gain (silent model, two-point x)
-     - 6.50 (30.5% high)
+   * - fit_now_0, fit_before_0 (even cycles)
+     - 3.83, -3.08
+     - 5.18, -3.84
+     - 4.95, -4.15
+     - 
+     - extracted
+   * - model_gain (silent, two-point x)
+     - 6.50
      - 5.83
      - 6.02
-     - within 15% at tt
+     - 
      - model
-   * - model_gain with the chain's slope at the code
+   * - model_error_pct
+     - 28.4
+     - 12.8
+     - 9.7
+     - at most 15 at tt
+     - model and extracted
+   * - model_gain_local (chain's slope at the code)
      - 4.00
-     - 6.23
+     - 6.29
      - 5.43
-     -
+     - 
      - model
-   * - x (chain block run, 0.3 and 0.6 of the flight)
+   * - x (chain, 0.3 and 0.6 of the flight)
      - 4.98
      - 4.51
      - 4.64
      - 3.0 or more
      - extracted
-   * - x_local (chain block run at the code)
+   * - x_local (chain at the code)
      - 3.23
-     - 4.79
+     - 4.83
      - 4.23
-     -
+     - 
      - extracted
-   * - L_f (clk to out, fast mode)
-     - 6.80 ns
-     - 8.04 ns
-     - 7.18 ns
-     - 6 to 11 ns
+   * - L_f, ns
+     - 6.80
+     - 8.04
+     - 7.18
+     - 6 to 11
      - extracted
-   * - Tc, counter period
-     - 1.61 ns
-     - 1.93 ns
-     - 1.85 ns
-     -
+   * - Tc, ns
+     - 1.610
+     - 1.934
+     - 1.847
+     - 
      - schematic
    * - L_f / Tc
      - 4.23
-     - 4.16 (-1.6%)
-     - 3.89 (-8.0%)
+     - 4.16
+     - 3.89
      - within 10% of tt
      - extracted and schematic
-   * - N_e and N_o, ticks in one clk period (model, whose two rings share one period)
-     - 31
-     - 25
-     - 27
-     -
+   * - N_e, N_o
+     - 31, 31
+     - 25, 25
+     - 27, 27
+     - 
      - model
-   * - window_codes, cstart, cend
-     - 3, 2, 18
-     - 4, 2, 18
-     - 3, 2, 18
+   * - cstart, cend
+     - 2, 18
+     - 2, 18
+     - 2, 18
+     - 
+     - model
+   * - window_codes
+     - 3
+     - 4
+     - 3
      - at least 3
      - model
-   * - fast ring
-     - 548 MHz
-     - 326 MHz
-     - 879 MHz
-     - 300 MHz or more
+   * - switch_fraction
+     - 0.53
+     - 0.41
+     - 0.48
+     - 0.15 to 0.85
+     - model
+   * - fast ring, MHz
+     - 548
+     - 326
+     - 879
+     - 300 or more
+     - schematic
+   * - ring_fraction
+     - 0.42
+     - 0.28
+     - 0.96
+     - aim near 0.5
      - schematic
    * - bias start_ns, settle_ns
-     - 56, 87
-     - 54, 176
-     - 53, 127
-     - 500, 340
+     - 55.9, 86.9
+     - 53.9, 175.9
+     - 53.4, 127.2
+     - 500, 230
      - schematic
-   * - sampler dead zone
-     - 5 ps
-     - 5 ps
-     - 5 ps
-     - at most 20 ps
+   * - sampler dead zone, ps
+     - 5
+     - 5
+     - 5
+     - at most 20
      - schematic
    * - code drift misses (1.62 V, 1.98 V, -20 C, 85 C)
-     - 0 (code 2)
-     - 0 (code 3)
-     - 0 (code 2)
+     - 0
+     - 0
+     - 0
      - 0
      - model
-   * - whole-circuit CPU time (52 to 54 min on the machine of the CI run of db63a9d)
-     - 87.2 min
-     - 82.6 min
-     - 85.3 min
-     - 30 min aim
-     - one thread
 
-Mismatch samples at tt (five fixed seeds, each with its own tester code). The local slope is the
-latency of the measured cycles regressed on the time from the edge's entry to the mode's rise,
-read by a scratch script from the waveforms of the design run `signoff sim signoff/enkjit.toml top
---corner tt --samples 5` on the same sources and seeds, whose top-bench figures equal the CI run's.
+The power-down current at tt is 7.98 nA (off bench, schematic): 6.67 nA of the analog blocks at
+worst over enable held low (4.71 nA) and four phases of enable falling, each read 2 us after its drop, and
+1.31 nA of library leakage of the 624 cells of the synthesised logic. The limit is 100 nA.
+
+Mismatch samples at tt (five fixed seeds, each with its own block runs and tester code):
 
 .. list-table::
    :header-rows: 1
 
-   * - sample
-     - gain
-     - dbug misses
-     - parity skew
-     - fall after exit
-     - local slope at the switch, by parity
-     - Tc
-     - code
-   * - 1
-     - 4.86
+   * - figure
+     - sample 1
+     - sample 2
+     - sample 3
+     - sample 4
+     - sample 5
+   * - gain
+     - 5.38
+     - 8.90
+     - 5.07
+     - 10.67
+     - 3.09
+   * - dbug_misses
      - 0
-     - -0.90 ns
-     - 13.7 ns
-     - -3.06 / -2.71
-     - 1.79 ns
-     - 2
-   * - 2
-     - 9.31
      - 0
-     - 0.42 ns
-     - 13.6 ns
-     - -1.70 / -8.17
-     - 1.88 ns
+     - 0
+     - 0
+     - 0
+   * - minority_bits
+     - 18
+     - 22
+     - 18
+     - 18
+     - 23
+   * - wakeup_us
+     - 0.975
+     - 0.975
+     - 0.975
+     - 0.975
+     - 0.975
+   * - ctrl_rms_ps
+     - 2.53
+     - 2.61
+     - 2.70
+     - 2.83
+     - 2.68
+   * - ctrl_history
+     - 0.0071
+     - 0.0066
+     - 0.0064
+     - 0.0065
+     - 0.0076
+   * - parity_skew_ps
+     - 906
+     - -421
+     - -703
+     - 185
+     - -163
+   * - model_gain, two-point x
+     - 6.73
+     - 6.88
+     - 6.16
+     - 6.23
+     - 6.76
+   * - x_local
+     - 6.65
+     - 2.59
+     - 6.56
+     - 2.42
+     - 3.12
+   * - Tc, ns
+     - 1.792
+     - 1.877
+     - 1.487
+     - 1.572
+     - 1.609
+   * - window_codes
+     - 4
      - 3
-   * - 3
-     - 5.16
-     - 0
-     - 0.70 ns
-     - 14.0 ns
-     - -4.12 / -1.30
-     - 1.49 ns
-     - 2
-   * - 4
-     - 10.55
-     - 0
-     - -0.19 ns
-     - 22.2 ns
-     - -7.20 / -6.38
-     - 1.57 ns
+     - 4
      - 3
-   * - 5
-     - 3.32
-     - 0
-     - 0.16 ns
-     - 13.5 ns
-     - -1.35 / -1.96
-     - 1.61 ns
+     - 3
+   * - cstart
      - 2
+     - 3
+     - 2
+     - 3
+     - 2
+   * - switch_fraction
+     - 0.35
+     - 0.59
+     - 0.43
+     - 0.58
+     - 0.53
+   * - fast ring, MHz
+     - 517
+     - 532
+     - 523
+     - 530
+     - 552
+   * - fall_after_exit_ns, fall_before_entry_ns
+     - 13.6, 20.7
+     - 13.6, 14.1
+     - 14.0, 19.1
+     - 22.1, 13.2
+     - 13.5, 18.9
+   * - N_e, N_o
+     - 27, 27
+     - 26, 26
+     - 33, 33
+     - 31, 31
+     - 31, 31
+   * - bias start_ns, settle_ns
+     - 56.0, 181.1
+     - 58.9, 202.3
+     - 54.3, 144.9
+     - 56.7, 194.0
+     - 54.8, 157.5
 
-Over the samples, ctrl_rms read 2.69 ps to 3.03 ps, ctrl_history 0.0021 to 0.0114, the fall before
-entry 13.2 ns to 20.7 ns, the window 3 or 4 codes, the wake-up 1.125 us, and minority bits 15 to 23
-of 50. The gain follows the chain's local slope where the code puts the switch: the fit printed by
-the top bench (fit_now, fit_before) gives out(n) = (1 + |s'|) in(n) - |s| in(n-1) on every sample,
-the form behind the gain equation, so the spread from 3.32 to 10.55 is the chain's latency staircase
-(doc/failures/lcchain-slope-ripple.rst), not an artefact of the timing. With one N for both paths
-(the CI run of db63a9d) three samples read gains of 2.29 to 2.58 and sample 4 missed dbug on 25
-cycles (doc/failures/top-ring-mismatch-skew.rst).
+Run cost
+--------
 
-The power-down current is 7.6 nA at tt: 6.7 nA of the analog blocks at worst over enable held low
-and four phases of enable falling (off bench), and 1.0 nA of library leakage of the synthesised
-logic.
+CPU time of CI's benches in the same run, from the processes' own accounting sampled every 10 s
+(the top bench prints its own, cpu_min), and the whole run's from `time`:
 
-The drift bench on the model finds the code at 1.8 V and 27 C and reads 2'b10 on every cycle at
-1.62 V, 1.98 V, -20 C and 85 C with it, at the tt, slow_cold and fast_hot processes; the logic
-measured 34, 25, 30 and 30 ticks in a clk period at tt.
+.. list-table::
+   :header-rows: 1
 
-Design runs outside CI (doc/design_runs.rst, doc/crossings.rst); whole-circuit runs on the extracted
-chain with the other blocks on their schematics:
+   * - bench
+     - runs
+     - CPU time
+     - share
+   * - top (whole circuit with its block runs)
+     - 8
+     - 533.2 min
+     - 88.7%
+   * - drift
+     - 3
+     - 33.1 min
+     - 5.5%
+   * - off
+     - 1
+     - 16.1 min
+     - 2.7%
+   * - sampler
+     - 3
+     - 4.4 min
+     - 0.7%
+   * - lcchain configuration (bench, fault, DRC, LVS, extraction)
+     - 3
+     - 4.6 min
+     - 0.8%
+   * - bias and the planted bias fault
+     - 8 and 3
+     - 0.2 min
+     - 0.0%
+   * - the rest: set-up, layout, logic builds, unit tests, processes under 10 s
+     - 
+     - 9.4 min
+     - 1.6%
+   * - all of CI (`time`, user and system)
+     -
+     - 601 min
+     - 100%
 
-- The whole circuit at 1.98 V with the code found at 1.8 V and 27 C (make drift, commit a590b7c)
-  read no dbug miss, a gain of 7.60 and fall margins of 9.75 ns and 14.39 ns.
-- The gain with trapezoidal integration (bench top_trap of make converge, commit 5e0d2c9) read 5.09, 2.3% above the
-  gear run's 4.98, with the out periods of the same cycles correlated at 0.987.
-  With a 5 ps maximum step it read 4.99, 0.3% above (bench top_step5 of make converge, commit a590b7c). There ctrl_rms
-  fell from 2.87 ps to 1.40 ps, so most of the ctrl rms that CI reads comes from the time step.
-- make crossings (commit a590b7c): the bias cell starts within 63 ns and the sampler's dead zone
-  stays at 5 ps at all three crossings (schematics), and x stays at 4.14 or more (extracted chain),
-  but at ff, 1.98 V, 85 C, high R and C the tester's window is one code (model, on those block
-  runs; pending crossing_window, doc/failures/crossing-window-fixed-width.rst).
+A top run took 65.1 to 69.0 min of CPU (cpu_min above), 7.3 to 7.7 ms for each of its 507,000 to
+509,000 time points, with the eight runs sharing the eight cores. The budgets are 40 min a run and
+340 min for CI (pending top_cpu_time).
+
+
+Design runs outside CI
+----------------------
+
+- Convergence of the gain with the integrator and the step, and the profile of a whole-circuit
+  run: doc/design_runs.rst.
+- The whole circuit at 1.98 V with the code found at 1.8 V and 27 C: doc/design_runs.rst.
+- The blocks and the tester's window at three crossings of the ranges, and the whole circuit at
+  ff, 1.98 V, 85 C, high R and C: doc/crossings.rst.
 
 The LC chain's own configuration (signoff/lcchain.toml, extracted chain, 2.5 uA lines from the
-bench, CI run of commit 2a7d741) gives x of 4.69, 4.45 and 3.38 at tt, slow_cold and fast_hot, and L_f of
-7.62 ns at tt. DRC is clean in KLayout's and Magic's rules, LVS matches, the area is 1718 um2
-(62.2 um by 27.7 um) and the wiring capacitance 177 fF (figures of the chain's designer runs,
-unchanged layout).
+bench, same CI run) gives x of 4.69, 4.45 and 3.38 at tt, slow_cold and fast_hot, and L_f of
+7.62 ns at tt. DRC and LVS pass in that run.
 
 Notes on the figures:
 
 - gain is the rms of the out period deviations over that of the clk period deviations on the same
   50 cycles, each taken from the mean of its own parity. The clk is 53 seeded periods of 50 ns
   with 20 ps rms Gaussian jitter (seed 20261222), followed by 20 history-probe periods of
-  50 ns +- 0.5 ns (seed 20261223).
+  50 ns +- 0.5 ns (seed 20261223), after 25 plain periods for the wake-up.
 - minority_bits shows that the sampler follows the ring, not how much entropy a bit holds.
 - The chain's latency falls along a staircase of two stage delays against the switch time, so
-  the gain depends on where in a stage the code puts ctrl (doc/failures/lcchain-slope-ripple.rst):
-  x_local, the chain's slope at the code, runs from 2.4 to 6.6 over the samples.
-- The wake bench (`signoff sim benches/design.toml cntring_wake`, a design run, not CI), run on
-  the ring before its sources were widened by 4.5%, showed the two rings' counts agreeing in the
-  second window at tt and fast_hot and in the third at slow_cold. The CI run's wake-up of 1.125 us
-  at every corner and sample means that they agreed in the second window everywhere there.
+  the gain depends on where in a stage the code puts ctrl (doc/failures/lcchain-slope-ripple.rst);
+  x_local is the chain's slope at the code.
+- ctrl_rms_ps is mostly the bridges' quantisation of ctrl at the 10 ps step (doc/design_runs.rst).
 - active_ua is the mean supply current of the analog blocks over the measured cycles. Logic power
   from the routed netlist is not available yet.
 

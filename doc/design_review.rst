@@ -135,12 +135,11 @@ says so, and the case stands on the pending list.
    * - 16
      - A fixed W with a long ring rest leaves no window of 3 codes.
      - blocks dbug_window at every corner and code_drift
-     - run drops as ctrl rises, and each ctrl falls at tick cend of the other path's ring, which
-       the next clk edge started. Each ring rests about 45 ns.
-     - rows window_codes and the fall margins at every corner and sample. Not covered at the
-       crossing ff, 1.98 V, 85 C, high R and C, where the tester on the model finds one code: 17
-       ticks to a clk period put the fall at cstart + 16 after the next entry (make crossings;
-       doc/failures/crossing-window-fixed-width.rst; pending crossing_window)
+     - run drops as ctrl rises, and each ctrl falls on the other path's ring, which the next clk
+       edge started, at tick cend or tick N' - 3, whichever comes first (row 21). Each ring rests
+       about 45 ns.
+     - rows window_codes and the fall margins at every corner and sample; the window and the top
+       bench at the crossings (make crossings, doc/crossings.rst)
    * - 17
      - A whole-tick count per ring parts the two paths by up to a code.
      - costs margin, blocks the mismatch rows on some dies

@@ -48,12 +48,24 @@ loads.
 
 The table is a summary of the datasheet (doc/datasheet.rst), which lists every figure with its
 source, the mismatch samples, the crossings and the design runs. Every figure here is from the CI
-run of commit @COMMIT@ in a clean clone (`.ci/run`, empty HOME, eight cores). "extracted" means
+run of commit 03eccbe in a clean clone (`.ci/run`, empty HOME, eight cores). "extracted" means
 the LC chain's extracted netlist with the other blocks on their schematics and the timing logic
 co-simulated in Icarus through d_cosim. Every row that is not met or not built stands on the
 pending list (signoff/pending), which CI prints.
 
-@TABLE@
+| figure | tt | slow_cold | fast_hot | limit | source |
+| --- | --- | --- | --- | --- | --- |
+| jitter gain | 5.06 | 6.69 | 6.67 | at least 3.0; stretch 5 at tt | extracted |
+| gain over five mismatch samples at tt | 3.09 to 10.67 | | | at least 3.0 | extracted |
+| dbug misses in the gain run | 0 | 0 | 0 | 0 | extracted |
+| minority bits among 50 valid bits | 20 | 18 | 21 | at least 10 | extracted |
+| wake-up, enable to first bit_valid | 0.975 us | 0.975 us | 0.975 us | at most 1.5 us | extracted |
+| active current, analog blocks | 126.1 uA | 80.5 uA | 202.1 uA | at most 220 uA at tt | extracted |
+| power-down current | 7.98 nA | | | at most 100 nA at tt | schematic |
+| model gain, silent, two-point x | 6.50 (28.4% off) | 5.83 | 6.02 | within 15% at tt (unmet) | model |
+| window, code (cstart) | 3 codes, 2 | 4 codes, 2 | 3 codes, 2 | at least 3 codes (project) | model |
+| code drift, 1.62 V, 1.98 V, -20 C, 85 C | 0 cycles missed | 0 | 0 | 0 (project) | model |
+| LC chain x (lcchain configuration) | 4.69 | 4.45 | 3.38 | at least 3.0 (project) | extracted |
 
 ## Commands
 
