@@ -6,6 +6,26 @@ from enkjit import spice
 
 CASES = Path(__file__).parent / "cases"
 
+# an event dump in the form that ngspice's eprvcd writes
+EVENTS = """$date December 24, 2026 11:39:21 $end
+$version ngspice 45 $end
+$timescale 1 fs $end
+$var wire 1 ! xtop.clk_d $end
+$var wire 1 " xtop.tick_e_d $end
+$enddefinitions $end
+$dumpvars
+0!
+1"
+$end
+#1000
+1!
+0"
+#2000
+0!
+#3000
+1"
+"""
+
 
 def test_statistics_reads_the_rusage_report():
     found = spice.statistics((CASES / "rusage.txt").read_text())
@@ -24,8 +44,10 @@ def test_statistics_fails_on_a_garbled_value():
         spice.statistics(text)
 
 
-def test_event_counts_leave_out_the_initial_values():
-    assert spice.event_counts(CASES / "events.vcd") == {"xtop.clk_d": 2, "xtop.tick_e_d": 2}
+def test_event_counts_leave_out_the_initial_values(tmp_path):
+    path = tmp_path / "events.vcd"
+    path.write_text(EVENTS)
+    assert spice.event_counts(path) == {"xtop.clk_d": 2, "xtop.tick_e_d": 2}
 
 
 def test_event_counts_fail_on_a_missing_file(tmp_path):
@@ -35,7 +57,7 @@ def test_event_counts_fail_on_a_missing_file(tmp_path):
 
 def test_event_counts_fail_on_an_unknown_line(tmp_path):
     path = tmp_path / "events.vcd"
-    path.write_text((CASES / "events.vcd").read_text() + "1?\n")
+    path.write_text(EVENTS + "1?\n")
     with pytest.raises(spice.SimulationError, match="cannot read"):
         spice.event_counts(path)
 
