@@ -89,7 +89,8 @@ Figures
 -------
 
 Every figure in this section is from the CI run of commit 03eccbe: `.ci/run` in a clean clone with an
-empty HOME, 87.7 min of wall time on eight cores. "extracted" is the whole circuit with the LC
+empty HOME, 87.7 min of wall time on eight cores. The CI run of commit d890547 read the same
+figures. "extracted" is the whole circuit with the LC
 chain's extracted netlist and the other blocks on their schematics; "model" is the real-number
 model on block runs of the same corner; "schematic" is a block run on schematics.
 
@@ -386,8 +387,10 @@ Mismatch samples at tt (five fixed seeds, each with its own block runs and teste
 Run cost
 --------
 
-CPU time of CI's benches in the same run, from the processes' own accounting sampled every 10 s
-(the top bench prints its own, cpu_min), and the whole run's from `time`:
+CPU time of CI's benches in the CI run of commit d890547 (`.ci/run` in a clean clone with an empty
+HOME, 65.7 min of wall time on eight cores, the same figures as the run of 03eccbe), from the
+processes' own accounting sampled every 15 s and grouped by the bench that started them (the top
+bench prints its own, cpu_min), and the whole run's from `time`:
 
 .. list-table::
    :header-rows: 1
@@ -398,40 +401,37 @@ CPU time of CI's benches in the same run, from the processes' own accounting sam
      - share
    * - top (whole circuit with its block runs)
      - 8
-     - 533.2 min
-     - 88.7%
+     - 402.0 min
+     - 88.8%
    * - drift
      - 3
-     - 33.1 min
-     - 5.5%
+     - 22.4 min
+     - 4.9%
    * - off
      - 1
-     - 16.1 min
-     - 2.7%
+     - 15.6 min
+     - 3.4%
    * - sampler
      - 3
-     - 4.4 min
-     - 0.7%
+     - 3.6 min
+     - 0.8%
    * - lcchain configuration (bench, fault, DRC, LVS, extraction)
      - 3
-     - 4.6 min
-     - 0.8%
-   * - bias and the planted bias fault
-     - 8 and 3
-     - 0.2 min
-     - 0.0%
-   * - the rest: set-up, layout, logic builds, unit tests, processes under 10 s
-     - 
-     - 9.4 min
-     - 1.6%
+     - 2.4 min
+     - 0.5%
+   * - the rest: set-up, layout, logic builds, unit tests, bias runs, processes under 15 s
+     -
+     - 6.9 min
+     - 1.5%
    * - all of CI (`time`, user and system)
      -
-     - 601 min
+     - 452.9 min
      - 100%
 
-A top run took 65.1 to 69.0 min of CPU (cpu_min above), 7.3 to 7.7 ms for each of its 507,000 to
-509,000 time points, with the eight runs sharing the eight cores. The budgets are 40 min a run and
-340 min for CI (pending top_cpu_time).
+A top run took 46.1 to 54.2 min of CPU (cpu_min), with the eight runs sharing the eight cores; in
+the run of 03eccbe, on a busier machine, the same runs took 65.1 to 69.0 min and CI 87.7 min and
+601 min of CPU. The budgets are 40 min a run, 60 min of wall time and 340 min of CPU for CI
+(pending top_cpu_time).
 
 
 Design runs outside CI
