@@ -197,6 +197,49 @@ the one before (fit_now, fit_before), as the chain switched at a fixed time afte
 gives. The gain of one parity's 25 cycles moves by up to 5.9% (even cycles, trapezoidal at 11 ps).
 The 10 ps and 11 ps runs took 65 to 71 min of CPU each, the 5.5 ps run 119 min.
 
+Warm-up length and the parity paths
+-----------------------------------
+
+From the CI run of commit 046dfed (warm-up of 8 periods) to that of d890547 (5 periods) the tt gain
+moved within the step's tolerance, but two samples moved by more: sample 1 from 4.86 to 5.38,
+sample 5 from 3.32 to 3.09, and every sample's parity_skew_ps kept its size and changed its sign
+(906 ps at sample 1 in the run of d890547). The parity flop toggles only in operation, which begins after the warm-up and
+the measurement, so 3 fewer periods of warm-up (an odd number) hand the bench's even clk edges to
+the other path. Each path's ring has its own mismatch and lands its switch on its own step of the
+chain's latency staircase, so a sample's gain follows the path that serves each cycle. The run
+that tests this is the d890547 top bench with the warm-up at 8 periods and the run at 5.25 us
+(`signoff sim signoff/enkjit.toml top --corner tt --samples 2`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 046dfed CI, 8 periods, Gear
+     - d890547 CI, 5 periods, KLU
+     - d890547 with 8 periods, KLU
+   * - gain at tt
+     - 4.98
+     - 5.06
+     - 4.92
+   * - gain, sample 1 and sample 2
+     - 4.86, 9.31
+     - 5.38, 8.90
+     - 4.86, 9.32
+   * - parity_skew_ps, sample 1 and sample 2
+     - the sizes of d890547's, the signs opposite
+     - 906, -421
+     - -904, 421
+   * - wakeup_us
+     - 1.125
+     - 0.975
+     - 1.125
+
+With the old warm-up the samples read their old gains and skews, so the move is the parity
+assignment and not the step, the integrator or the fall rule. Which path serves which cycle
+depends on the warm-up and the number of measurement rounds, and so does a sample's gain; the
+datasheet's figures hold for the logic as it is. The jitter_gain_stretch row at tt (5) is met at
+5.06 by this assignment and reads 4.92 with the other one.
+
 Code drift on the whole circuit (make drift)
 --------------------------------------------
 
@@ -206,8 +249,9 @@ runs the block runs and the tester at 1.8 V and 27 C, and the block runs and the
 1.98 V with the code so found (cstart 2, cend 18). The run is of commit a590b7c, whose logic waited
 8 clk periods before the measurement and let ctrl fall at tick cend; it was not made again for the
 warm-up of 5 periods and the fall rule. At 1.98 V the ring counts 25 ticks in a clk period, so
-tick cend (18) still comes before tick N - 3 (22) and the fall is where it was; the shorter
-warm-up moves only the wake-up.
+tick cend (18) still comes before tick N - 3 (22) and the fall is where it was. The shorter
+warm-up also swaps the parity paths that handle the measured cycles (Warm-up length and the
+parity paths, above), so the gain of this run may move by more than the step's tolerance.
 
 .. list-table::
    :header-rows: 1
