@@ -430,7 +430,9 @@ bench prints its own, cpu_min), and the whole run's from `time`:
 
 A top run took 46.1 to 54.2 min of CPU (cpu_min), with the eight runs sharing the eight cores; in
 the run of 03eccbe, on a busier machine, the same runs took 65.1 to 69.0 min and CI 87.7 min and
-601 min of CPU. `make run` in a fresh clone with an empty HOME took 53.5 min of wall time and 53.4 min
+601 min of CPU. The CI run of commit 71592be, with no other runs on the machine and the same
+figures, took 76.4 min of wall time and 544.4 min of CPU, its top runs 57.5 to 64.5 min each
+(480.4 min together), so the same runs vary by about a fifth from one CI run to the next. `make run` in a fresh clone with an empty HOME took 53.5 min of wall time and 53.4 min
 of CPU, set-up and block runs included, with three other whole-circuit runs on the machine. The
 budgets are 40 min a run, 60 min of wall time and 340 min of CPU for CI, and 45 min for `make run`
 (pending top_cpu_time).
