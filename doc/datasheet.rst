@@ -89,8 +89,8 @@ Figures
 -------
 
 Every figure in this section is from the CI run of commit 03eccbe: `.ci/run` in a clean clone with an
-empty HOME, 87.7 min of wall time on eight cores. The CI run of commit d890547 read the same
-figures. "extracted" is the whole circuit with the LC
+empty HOME, 87.7 min of wall time on eight cores. The CI runs of commits d890547 and 71592be read
+the same figures in every row of the specification. "extracted" is the whole circuit with the LC
 chain's extracted netlist and the other blocks on their schematics; "model" is the real-number
 model on block runs of the same corner; "schematic" is a block run on schematics.
 
@@ -428,14 +428,13 @@ bench prints its own, cpu_min), and the whole run's from `time`:
      - 452.9 min
      - 100%
 
-A top run took 46.1 to 54.2 min of CPU (cpu_min), with the eight runs sharing the eight cores; in
-the run of 03eccbe, on a busier machine, the same runs took 65.1 to 69.0 min and CI 87.7 min and
-601 min of CPU. The CI run of commit 71592be, with no other runs on the machine and the same
-figures, took 76.4 min of wall time and 544.4 min of CPU, its top runs 57.5 to 64.5 min each
-(480.4 min together), so the same runs vary by about a fifth from one CI run to the next. `make run` in a fresh clone with an empty HOME took 53.5 min of wall time and 53.4 min
-of CPU, set-up and block runs included, with three other whole-circuit runs on the machine. The
-budgets are 40 min a run, 60 min of wall time and 340 min of CPU for CI, and 45 min for `make run`
-(pending top_cpu_time).
+A top run took 46.1 to 54.2 min of CPU (cpu_min), with the eight runs sharing the eight cores.
+The CI run of commit 71592be, with no other runs on the machine, took 76.4 min of wall time and
+544.4 min of CPU, its top runs 57.5 to 64.5 min each (480.4 min together): the same runs vary by
+about a fifth from one CI run to the next. `make run` in a fresh clone with an empty HOME took
+53.5 min of wall time and 53.4 min of CPU, set-up and block runs included, with three other
+whole-circuit runs on the machine. The budgets are 40 min a run, 60 min of wall time and 340 min
+of CPU for CI, and 45 min for `make run` (pending top_cpu_time).
 
 
 Design runs outside CI

@@ -203,12 +203,12 @@ Warm-up length and the parity paths
 From the CI run of commit 046dfed (warm-up of 8 periods) to that of d890547 (5 periods) the tt gain
 moved within the step's tolerance, but two samples moved by more: sample 1 from 4.86 to 5.38,
 sample 5 from 3.32 to 3.09, and every sample's parity_skew_ps kept its size and changed its sign
-(906 ps at sample 1 in the run of d890547). The parity flop toggles only in operation, which begins after the warm-up and
-the measurement, so 3 fewer periods of warm-up (an odd number) hand the bench's even clk edges to
-the other path. Each path's ring has its own mismatch and lands its switch on its own step of the
-chain's latency staircase, so a sample's gain follows the path that serves each cycle. The run
-that tests this is the d890547 top bench with the warm-up at 8 periods and the run at 5.25 us
-(`signoff sim signoff/enkjit.toml top --corner tt --samples 2`):
+(906 ps at sample 1 in the run of d890547). The parity flop toggles only in operation, which
+begins after the warm-up and the measurement, so 3 fewer periods of warm-up (an odd number) hand
+the bench's even clk edges to the other path. Each path's ring has its own mismatch and lands its
+switch on its own step of the chain's latency staircase, so a sample's gain follows the path that
+serves each cycle. The run that tests this is the d890547 top bench with the warm-up at 8 periods
+and the run at 5.25 us (`signoff sim signoff/enkjit.toml top --corner tt --samples 2`):
 
 .. list-table::
    :header-rows: 1
@@ -237,8 +237,9 @@ that tests this is the d890547 top bench with the warm-up at 8 periods and the r
 With the old warm-up the samples read their old gains and skews, so the move is the parity
 assignment and not the step, the integrator or the fall rule. Which path serves which cycle
 depends on the warm-up and the number of measurement rounds, and so does a sample's gain; the
-datasheet's figures hold for the logic as it is. The jitter_gain_stretch row at tt (5) is met at
-5.06 by this assignment and reads 4.92 with the other one.
+datasheet's figures hold for the logic as it is (doc/failures/top-parity-assignment.rst). The
+jitter_gain_stretch row at tt (5) is met at 5.06 by this assignment and reads 4.92 with the other
+one.
 
 Code drift on the whole circuit (make drift)
 --------------------------------------------
