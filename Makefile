@@ -74,9 +74,10 @@ crossings: $(VENV)/done rtl layout
 	signoff sim benches/crossings.toml blocks --out build/signoff/crossings_blocks
 	signoff sim benches/crossings.toml top --corner ff_hot_high_rc --out build/signoff/crossings_top
 
-# datasheet plots from the top bench's typical run; needs doc/requirements.txt
+# datasheet plots from the top bench's runs and the model bench's typical run, as make signoff
+# leaves them; needs doc/requirements.txt
 plots:
-	$(PYTHON) doc/plots.py $(TYPICAL)
+	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/enkjit/spec/top build/signoff/enkjit/spec/model/tt
 
 clean:
 	rm -rf build

@@ -97,13 +97,16 @@ def read_report(path):
                   ticks[0] if ticks else (0, 0))
 
 
-def run(vvp, timing, edges, cstart, cend, folder, test_en=1):
+def run(vvp, timing, edges, cstart, cend, folder, test_en=1, ring_noise_ns=0.0, seeds=(1, 2),
+        timeout=120):
+    """One model run; ring_noise_ns is the rings' jitter variance per ns of running (ns^2/ns)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     report = folder / f"model_{cstart}_{cend}.txt"
     command = ["vvp", "-n", str(vvp), *timing.plusargs(), f"+cstart={cstart}", f"+cend={cend}",
-               f"+test_en={test_en}", f"+edges={edges}", f"+report={report}"]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+               f"+test_en={test_en}", f"+edges={edges}", f"+report={report}",
+               f"+ring_noise_ns={ring_noise_ns:.9g}", f"+seed_e={seeds[0]}", f"+seed_o={seeds[1]}"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
     if result.returncode != 0 or "FATAL" in result.stdout or "model:" in result.stdout:
         raise ModelError(f"model run failed for cstart {cstart}:\n{result.stdout}{result.stderr}")
     return read_report(report)

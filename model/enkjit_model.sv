@@ -7,7 +7,9 @@ module enkjit_model;
     real clk_in_ns, run_ns, tick_ns, ctrl_ns, out_ns, enter_ns, mode_ns;
     real ring_start_ns, tc_e_ns, tc_o_ns;
     real chain_in_ns, chain_out_ns, mu_bf_ns, mu_bs_ns;
+    real ring_noise_ns;
     integer stages, cstart, cend, test_en, warmup_ns, cycles;
+    integer seed_e, seed_o;
     integer edges_file, report_file, scanned;
     reg [8*256-1:0] edges_path, report_path;
 
@@ -37,28 +39,36 @@ module enkjit_model;
         .bit_valid(bit_valid), .dbug(dbug)
     );
 
+    // Each interval of d ns that a ring runs gets a Gaussian error of variance ring_noise_ns * d,
+    // so a count's error grows with its length, as a free-running ring's does.
+    task automatic hold(input real span_ns, inout integer seed);
+        if (ring_noise_ns > 0.0)
+            span_ns = span_ns + $sqrt(ring_noise_ns * span_ns) * $dist_normal(seed, 0, 1000000) * 1.0e-6;
+        #(span_ns);
+    endtask
+
     // counter rings: first rise ring_start after run, then one per period
     always begin
         tick_e = 1'b0;
         wait (run_e_ring === 1'b1);
-        #(ring_start_ns);
+        hold(ring_start_ns, seed_e);
         while (run_e_ring === 1'b1) begin
             tick_e = 1'b1;
-            #(tc_e_ns / 2.0);
+            hold(tc_e_ns / 2.0, seed_e);
             tick_e = 1'b0;
-            #(tc_e_ns / 2.0);
+            hold(tc_e_ns / 2.0, seed_e);
         end
     end
 
     always begin
         tick_o = 1'b0;
         wait (run_o_ring === 1'b1);
-        #(ring_start_ns);
+        hold(ring_start_ns, seed_o);
         while (run_o_ring === 1'b1) begin
             tick_o = 1'b1;
-            #(tc_o_ns / 2.0);
+            hold(tc_o_ns / 2.0, seed_o);
             tick_o = 1'b0;
-            #(tc_o_ns / 2.0);
+            hold(tc_o_ns / 2.0, seed_o);
         end
     end
 
@@ -160,6 +170,14 @@ module enkjit_model;
         chain_out_ns   = real_arg("chain_out_ns=%f");
         mu_bf_ns       = real_arg("mu_bf_ns=%f");
         mu_bs_ns       = real_arg("mu_bs_ns=%f");
+        // silent rings unless a noise density and seeds are given
+        if (!$value$plusargs("ring_noise_ns=%f", ring_noise_ns)) ring_noise_ns = 0.0;
+        if (!$value$plusargs("seed_e=%d", seed_e)) seed_e = 1;
+        if (!$value$plusargs("seed_o=%d", seed_o)) seed_o = 2;
+        if (ring_noise_ns < 0.0) begin
+            $display("model: negative ring noise");
+            $fatal(1);
+        end
         if (!$value$plusargs("stages=%d", stages) || stages < 2 || stages > 64) begin
             $display("model: stages missing or out of range");
             $fatal(1);
