@@ -384,6 +384,433 @@ Mismatch samples at tt (five fixed seeds, each with its own block runs and teste
      - 56.7, 194.0
      - 54.8, 157.5
 
+Model and gain equation
+-----------------------
+
+The model bench (`signoff sim signoff/enkjit.toml model` at each corner, commit bf07384) runs the
+real-number model on block runs of the corner, at the tester's code, for 10,000 cycles of a seeded
+clk (seed 20261225, 20 ps rms). It runs once with silent counter rings and once with white ring
+jitter of sigma_in^2/mu_in per unit time (8e-6 ns^2 per ns, ring seeds 7001 and 7002). a is the
+variance of ctrl - clk(n) over that of the clk period, each about its parity mean, from the
+model's own ctrl times. a_latency is the mean of ctrl - clk(n) over the clk period, the latency
+ratio of Amaki et al., Sect. 4.2. The equation is Gain^2 = 2(a+1)x^2 - 2(2a+1)x + (2a+1) with the
+model's own x = mu_bs/mu_bf. The spread is the standard error of the gain over 20 blocks of 500
+cycles. Every figure in the table is from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - limit
+   * - x (mu_bs/mu_bf), code
+     - 4.975, 2
+     - 4.508, 2
+     - 4.643, 2
+     -
+   * - gain with silent rings, equation at a = 0
+     - 6.358, 6.368
+     - 5.704, 5.713
+     - 5.892, 5.902
+     -
+   * - a, a_latency
+     - 1.088, 1.085
+     - 1.092, 1.081
+     - 1.086, 1.082
+     -
+   * - gain with ring jitter, equation at a
+     - 8.713, 8.658
+     - 7.708, 7.715
+     - 8.014, 7.979
+     -
+   * - error at a = 0, at a (%)
+     - 0.16, 0.64
+     - 0.16, 0.09
+     - 0.16, 0.44
+     -
+   * - spread of the gain, silent and with jitter (%)
+     - 0.39, 0.77
+     - 0.39, 0.83
+     - 0.39, 0.72
+     -
+   * - equation_error_pct
+     - 0.64
+     - 0.16
+     - 0.44
+     - at most 5
+
+The measured a agrees with the latency ratio to within 1%, so the ring jitter enters the gain as
+the equation's term does. The silent gain differs from the top bench's model_gain (6.50 at tt)
+because the top bench reads the 50 cycles of the gain run and this bench 10,000 cycles of another
+seed. The bench shows that the model follows the equation. It does not show that the transistor
+circuit does, which is the row model_match.
+
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench, and the whole circuit at the slowest crossing, at the combinations
+of process, supply, temperature and passives that the ranges allow beyond the three corners,
+outside CI (`make crossings`, benches/crossings.toml; doc/crossings.rst gives the method).
+
+Bias cell and fast ring
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs of the bias bench and of the fast ring's block deck with the bias cell, one corner each, by
+`signoff sim` on a design configuration with the crossing corners added, schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - start_ns
+     - settle_ns
+     - fast ring (MHz)
+     - ring_fraction
+   * - tt (for reference)
+     - 55.9
+     - 86.9
+     - 548
+     - 0.42
+   * - ss, 1.62 V, -20 C, low R and C
+     - 42.8
+     - 125.8
+     - 384
+     - 0.18
+   * - ff, 1.62 V, 85 C, low R and C
+     - 53.9
+     - 103.7
+     - 712
+     - 0.59
+   * - ff, 1.98 V, 85 C, high R and C
+     - 62.6
+     - 119.1
+     - 805
+     - 0.24
+   * - ff, 1.62 V, 85 C, high R and C
+     - 62.8
+     - 100.8
+     - 622
+     - 0.11
+
+Every bias start stays under 500 ns and every fast ring above 300 MHz.
+
+LC chain
+~~~~~~~~
+
+The extracted chain in its own bench (benches/lcchain.sp, 2.5 uA lines), one corner each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - x
+     - L_f (ns)
+   * - ss, 1.62 V, -20 C, low R and C
+     - 4.49
+     - 7.35
+   * - ff, 1.62 V, 85 C, low R and C
+     - 4.47
+     - 7.55
+   * - ff, 1.62 V, 85 C, high R and C
+     - 4.41
+     - 7.60
+   * - ff, 1.98 V, 85 C, high R and C
+     - 3.38
+     - 11.21
+
+With its lines held at 2.5 uA the chain slows at fast and hot, and x falls to 3.38, still above
+3.0. In the macro the bias cell's line currents rise at fast_hot (3.4 uA and 3.9 uA), which keeps
+L_f at 7.2 ns there.
+
+Whole run of make crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`signoff sim benches/crossings.toml` over bias, sampler and blocks, at commit a590b7c with the
+drawn chain (the first three commands of `make crossings`); the circuits have not changed since.
+
+Bias bench: start_ns 42.8, 53.9 and 62.6 and settle_ns 125.8, 103.7 and 119.1 at the three
+crossings, as in the table above.
+
+Sampler bench (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - dead zone
+     - offset
+     - current
+     - input edge
+   * - ss, 1.62 V, -20 C, low R and C
+     - 5 ps
+     - -76.4 ps
+     - 0.84 uA
+     - 128 ps
+   * - ff, 1.62 V, 85 C, low R and C
+     - 5 ps
+     - -53.8 ps
+     - 0.95 uA
+     - 97 ps
+   * - ff, 1.98 V, 85 C, high R and C
+     - 5 ps
+     - -33.8 ps
+     - 1.27 uA
+     - 77 ps
+
+The dead zone stays at the bench's 5 ps step, within the 20 ps of sampler_dead_zone.
+
+Block runs of the top bench (enkjit.blocks: the extracted chain and the counter and fast rings'
+schematics, each fed from the bias cell's schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - x
+     - L_f
+     - Tc
+     - L_f / Tc (tt 4.23)
+     - first tick after run
+     - fast ring
+   * - ss, 1.62 V, -20 C, low R and C
+     - 4.46
+     - 5.96 ns
+     - 1.46 ns
+     - 4.09 (-3.3%)
+     - 2.31 ns
+     - 384 MHz
+   * - ff, 1.62 V, 85 C, low R and C
+     - 4.76
+     - 5.09 ns
+     - 1.23 ns
+     - 4.13 (-2.4%)
+     - 1.37 ns
+     - 712 MHz
+   * - ff, 1.98 V, 85 C, high R and C
+     - 4.14
+     - 10.99 ns
+     - 2.89 ns
+     - 3.80 (-10.1%)
+     - 1.41 ns
+     - 805 MHz
+
+x stays above 3.0 and the fast ring above 300 MHz at every crossing. L_f/Tc misses the plan's
+"within 10% of its tt value" by 0.1% at ff, 1.98 V, 85 C, high R and C, where the high resistors
+cut the bias cell's line currents: the chain slows to an L_f of 10.99 ns, near the top of its
+6 to 11 ns budget, and the counter ring to a Tc of 2.89 ns, 17 ticks to a clk period.
+
+Tester window with the fall rule
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tester procedure on the model with these block runs and the logic's fall rule (ctrl falls at
+the earlier of tick cend and tick N' - 3 of the other ring), from `python3 -m enkjit.window --lead 3`
+on the three run folders. The switch is the code's switch time after the edge enters the chain,
+over the fast flight. The last column is the least time from the fall to the next edge's entry over
+counter periods swept from the shortest at which N' - 3 governs to 15% beyond the run's own, which
+puts the count at every fraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - passing codes
+     - code set
+     - switch
+     - N
+     - fall after exit, before entry
+     - least before entry where N' - 3 governs
+   * - ss, 1.62 V, -20 C, low R and C
+     - 0 to 3
+     - 1
+     - 0.39
+     - 34
+     - 9.50 ns, 23.37 ns
+     - 6.66 ns
+   * - ff, 1.62 V, 85 C, low R and C
+     - 1 to 3
+     - 2
+     - 0.47
+     - 40
+     - 9.54 ns, 26.68 ns
+     - 6.95 ns
+   * - ff, 1.98 V, 85 C, high R and C
+     - 2 to 4
+     - 3
+     - 0.63
+     - 17
+     - 17.53 ns, 9.93 ns
+     - 6.47 ns
+
+At ff, 1.98 V, 85 C, high R and C the ring counts 17 ticks, so tick N' - 3 governs the fall, and
+the window holds three codes with the code's switch at 0.63 of the fast flight. A fall lead of 2
+ticks left 4.68 to 4.84 ns before the next edge in the same sweep over the corners, samples and
+crossings, under
+the 5 ns of fall_before_entry, so the logic takes 3 (doc/failures/crossing-window-fixed-width.rst).
+
+Whole circuit at ff, 1.98 V, 85 C, high R and C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make crossings` runs the top bench there (`signoff sim benches/crossings.toml top --corner
+ff_hot_high_rc`): block runs, tester procedure on the model, and the whole circuit with the code so
+found.
+
+The run was made at commit da590d0 with an 11 ps maximum step (the deck's step then; CI now runs
+10 ps), with nine other whole-circuit runs sharing the eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff, 1.98 V, 85 C, high R and C
+     - limit
+   * - code (cstart, cend), window on the model
+     - 3, 19; 3 codes
+     - at least 3 codes (project)
+   * - switch_fraction (model)
+     - 0.63
+     - 0.15 to 0.85 (project)
+   * - N_e, N_o (model)
+     - 17, 17
+     -
+   * - dbug misses in the gain run
+     - 0
+     - 0
+   * - gain
+     - 4.09
+     - at least 3.0
+   * - fit of out(n) on in(n) and in(n - 1), even and odd cycles
+     - 3.33, -2.25; 3.17, -2.31
+     -
+   * - model gain, two-point x; with the chain's slope at the code
+     - 5.30; 3.76
+     -
+   * - x, x_local
+     - 4.14, 3.06
+     -
+   * - fall after exit, before entry
+     - 19.1 ns, 9.7 ns
+     - 2 ns, 5 ns (project)
+   * - ctrl_rms_ps, ctrl_history (standard error)
+     - 3.32, 0.0013 (0.0010)
+     - 4, 0.05 (project)
+   * - minority bits among valid bits
+     - 20 of 50
+     - at least 10
+   * - wake-up
+     - 0.975 us
+     - at most 1.5 us
+   * - active current, analog blocks
+     - 169.7 uA
+     -
+   * - CPU time of the top bench
+     - 70.5 min
+     -
+
+The whole circuit runs through this crossing: every cycle of the gain run reads 2'b10, the fall
+comes 9.7 ns before the next edge enters (tick N' - 3 governs, at 17 ticks to a clk period), and
+the gain is 4.09 with the switch at 0.63 of the fast flight. The fit gives out(n) = 3.33 in(n) -
+2.25 in(n - 1), the mechanism of the gain equation.
+
+The crossing ff, 1.62 V, 85 C, high R and C of the first table was not part of these runs.
+
+Code drift
+----------
+
+The drift bench (CI run of commit 71592be, model on block runs at each condition) sets the code
+at 1.8 V and 27 C of each process and reads every cycle of the gain run at the ends of the
+supply and temperature ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - code set (cstart, window)
+     - ticks in a clk period at 1.62 V, 1.98 V, -20 C, 85 C
+     - cycles not reading 2'b10
+     - source
+   * - tt
+     - 2, 3 codes
+     - 34, 25, 30, 30
+     - 0, 0, 0, 0
+     - model
+   * - ss
+     - 3, 3 codes
+     - 29, 24, 27, 28
+     - 0, 0, 0, 0
+     - model
+   * - ff
+     - 2, 3 codes
+     - 40, 27, 33, 33
+     - 0, 0, 0, 0
+     - model
+
+Whole circuit at 1.98 V with the code found at 1.8 V and 27 C (`make drift`):
+
+
+Of the drift bench's conditions, 1.98 V moves the counter ring most, so the whole circuit was run
+there: `signoff sim benches/design.toml top_drift --corner tt --at vdd=1.98 --samples 0`, which
+runs the block runs and the tester at 1.8 V and 27 C, and the block runs and the whole circuit at
+1.98 V with the code so found (cstart 2, cend 18). The run is of commit a590b7c, whose logic waited
+8 clk periods before the measurement and let ctrl fall at tick cend; it was not made again for the
+warm-up of 5 periods and the fall rule. At 1.98 V the ring counts 25 ticks in a clk period, so
+tick cend (18) still comes before tick N - 3 (22) and the fall is where it was. The shorter
+warm-up also swaps the parity paths that handle the measured cycles (Warm-up length and the
+parity paths, above), so the gain of this run may move by more than the step's tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 1.98 V, code from 1.8 V
+     - limit
+   * - dbug misses in the gain run
+     - 0
+     - 0
+   * - gain
+     - 7.60
+     - at least 3.0
+   * - model gain, silent, two-point x; with the chain's slope at the code
+     - 6.69 (12.0% low); 7.56
+     -
+   * - fit of out(n) on in(n) and in(n - 1), even and odd cycles
+     - 5.59, -5.10; 5.66, -4.55
+     -
+   * - fall after exit, before entry
+     - 9.75 ns, 14.39 ns
+     - 2 ns, 5 ns (project)
+   * - ctrl_rms_ps, ctrl_history (standard error)
+     - 2.90, 0.0070 (0.0025)
+     - 4, 0.05 (project)
+   * - parity skew
+     - 0.016 ps
+     -
+   * - minority bits among valid bits
+     - 18 of 50
+     - at least 10
+   * - wake-up
+     - 1.125 us
+     - 1.5 us
+   * - active current, analog blocks
+     - 142.2 uA
+     -
+   * - x, x_local, L_f, Tc, L_f / Tc
+     - 5.11, 5.71, 7.88 ns, 1.95 ns, 4.03
+     -
+   * - ticks in one clk period, even and odd path
+     - 25, 25
+     -
+   * - CPU time of the top bench
+     - 65.0 min
+     -
+
+Every cycle of the gain run read 2'b10 with the code set at 1.8 V, and the fall margins stay well
+inside the plan's. The gain is higher than at 1.8 V because the switch lands on a steeper part of
+the chain's latency staircase (local x 5.71 against 3.23 at 1.8 V), which the model with the
+chain's slope at the code follows to 0.6%. The other three drift conditions (1.62 V, -20 C, 85 C)
+and the other process corners were run on the model only.
+
 Run cost
 --------
 
@@ -442,9 +869,6 @@ Design runs outside CI
 
 - Convergence of the gain with the integrator and the step, and the profile of a whole-circuit
   run: doc/design_runs.rst.
-- The whole circuit at 1.98 V with the code found at 1.8 V and 27 C: doc/design_runs.rst.
-- The blocks and the tester's window at three crossings of the ranges, and the whole circuit at
-  ff, 1.98 V, 85 C, high R and C: doc/crossings.rst.
 
 The LC chain's own configuration (signoff/lcchain.toml, extracted chain, 2.5 uA lines from the
 bench, same CI run) gives x of 4.69, 4.45 and 3.38 at tt, slow_cold and fast_hot, and L_f of
@@ -467,10 +891,31 @@ Notes on the figures:
 Plots
 -----
 
+doc/plots.py (`make plots`) draws the first four from the top bench's runs of the CI run of commit
+71592be and the model bench's typical run of commit bf07384.
+
+.. image:: gain_dbug_tt.png
+
+The gain run at tt, whole circuit with the extracted chain: the clk and out period deviations of
+each measured cycle, each about its parity mean, and dbug as registered after each of them.
+
+.. image:: latency_tt.png
+
+The latency from clk to out against the ctrl rise after clk, each about its mean, on the measured
+cycles at tt. The whole circuit's slope is that of the chain's latency staircase at the code; the
+model's line is that of its two-point x. Their difference is the model_match miss.
+
+.. image:: model_gain_x.png
+
+The model's gain against x on the tt block runs (mu_bs scaled, 2,000 cycles a point), with silent
+rings and with ring jitter, and the gain equation at a = 0 and at the mean measured a.
+
+.. image:: window_codes.png
+
+The tester procedure on the model for each corner and mismatch sample: the codes that read 2'b10
+on every cycle of the gain run, and the code taken.
+
 .. image:: lcchain_layout.png
 
 The drawn LC chain: identical stage tiles in one orientation with a dummy at each end, the ctrl
 and bias rails along the row, and the two line capacitors above and below (layout/lcchain.py).
-
-doc/plots.py (``make plots``) draws the output against the input period deviation and the latency
-against the ctrl time from a finished typical run; neither is drawn for this design yet.

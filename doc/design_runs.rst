@@ -244,64 +244,5 @@ one.
 Code drift on the whole circuit (make drift)
 --------------------------------------------
 
-Of the drift bench's conditions, 1.98 V moves the counter ring most, so the whole circuit was run
-there: `signoff sim benches/design.toml top_drift --corner tt --at vdd=1.98 --samples 0`, which
-runs the block runs and the tester at 1.8 V and 27 C, and the block runs and the whole circuit at
-1.98 V with the code so found (cstart 2, cend 18). The run is of commit a590b7c, whose logic waited
-8 clk periods before the measurement and let ctrl fall at tick cend; it was not made again for the
-warm-up of 5 periods and the fall rule. At 1.98 V the ring counts 25 ticks in a clk period, so
-tick cend (18) still comes before tick N - 3 (22) and the fall is where it was. The shorter
-warm-up also swaps the parity paths that handle the measured cycles (Warm-up length and the
-parity paths, above), so the gain of this run may move by more than the step's tolerance.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - 1.98 V, code from 1.8 V
-     - limit
-   * - dbug misses in the gain run
-     - 0
-     - 0
-   * - gain
-     - 7.60
-     - at least 3.0
-   * - model gain, silent, two-point x; with the chain's slope at the code
-     - 6.69 (12.0% low); 7.56
-     -
-   * - fit of out(n) on in(n) and in(n - 1), even and odd cycles
-     - 5.59, -5.10; 5.66, -4.55
-     -
-   * - fall after exit, before entry
-     - 9.75 ns, 14.39 ns
-     - 2 ns, 5 ns (project)
-   * - ctrl_rms_ps, ctrl_history (standard error)
-     - 2.90, 0.0070 (0.0025)
-     - 4, 0.05 (project)
-   * - parity skew
-     - 0.016 ps
-     -
-   * - minority bits among valid bits
-     - 18 of 50
-     - at least 10
-   * - wake-up
-     - 1.125 us
-     - 1.5 us
-   * - active current, analog blocks
-     - 142.2 uA
-     -
-   * - x, x_local, L_f, Tc, L_f / Tc
-     - 5.11, 5.71, 7.88 ns, 1.95 ns, 4.03
-     -
-   * - ticks in one clk period, even and odd path
-     - 25, 25
-     -
-   * - CPU time of the top bench
-     - 65.0 min
-     -
-
-Every cycle of the gain run read 2'b10 with the code set at 1.8 V, and the fall margins stay well
-inside the plan's. The gain is higher than at 1.8 V because the switch lands on a steeper part of
-the chain's latency staircase (local x 5.71 against 3.23 at 1.8 V), which the model with the
-chain's slope at the code follows to 0.6%. The other three drift conditions (1.62 V, -20 C, 85 C)
-and the other process corners were run on the model only.
+`make drift` runs the whole circuit at 1.98 V with the code found at 1.8 V and 27 C; its figures
+are in the datasheet (Code drift).

@@ -73,9 +73,9 @@ pending list (signoff/pending), which CI prints.
     make test      # all of CI: unit tests, signoff lock, and signoff run on each configuration in signoff/
     make converge  # after make run: the typical whole circuit with the other integrator and at half
                    # the step, each compared cycle by cycle with make run's (doc/design_runs.rst)
-    make drift     # the whole circuit at 1.98 V with the code found at 1.8 V and 27 C (doc/design_runs.rst)
+    make drift     # the whole circuit at 1.98 V with the code found at 1.8 V and 27 C (datasheet, Code drift)
     make crossings # the blocks at the crossings of the ranges, and the whole circuit at the slowest
-                   # (doc/crossings.rst)
+                   # (datasheet, Crossings of the ranges)
 
 The two commands `make run` and `make test` are all the set-up: they make .venv from
 requirements.txt (numpy, pytest and klayout, the packages that the project imports) with a Python of
