@@ -6,12 +6,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 OFF_CSTART = 3
 OFF_WIDTH = 16
 RTL = rtl/enkjit_timing.sv rtl/enkjit_count.sv
+LOGIC_SURROUNDINGS = benches/logic/enkjit_surround.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT = build/layout/enkjit_lcchain.gds
 # the top bench's typical run folder, as make run and CI leave it
 TYPICAL = build/signoff/enkjit/spec/top/tt
 
-.PHONY: all rtl layout run test unit signoff plots converge crossings drift clean
+.PHONY: all rtl layout run logic test unit signoff plots converge crossings drift clean
 
 all: rtl layout
 
@@ -23,7 +24,7 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-rtl: build/rtl/enkjit_off.vvp build/rtl/enkjit_model.vvp
+rtl: build/rtl/enkjit_off.vvp build/rtl/enkjit_model.vvp build/rtl/enkjit_logic_tb.vvp build/rtl/enkjit_reset_tb.vvp
 
 # the off bench's logic; any code serves, the rings only have to run before enable drops
 build/rtl/enkjit_off.vvp: benches/top/enkjit_cosim.sv $(RTL)
@@ -35,6 +36,12 @@ build/rtl/enkjit_model.vvp: model/enkjit_model.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s enkjit_model $^
 
+# the logic's own benches (benches/logic/), built here so that make rtl finds a bench that no
+# longer compiles; the logic bench of signoff builds and runs its own (enkjit/logic.py)
+build/rtl/enkjit_logic_tb.vvp build/rtl/enkjit_reset_tb.vvp: build/rtl/%.vvp: $(LOGIC_SURROUNDINGS) benches/logic/%.sv $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s $* $^
+
 layout: $(LAYOUT)
 
 $(LAYOUT): $(VENV)/done $(wildcard layout/*.py)
@@ -43,6 +50,11 @@ $(LAYOUT): $(VENV)/done $(wildcard layout/*.py)
 
 run: $(VENV)/done rtl layout
 	signoff sim signoff/enkjit.toml top --corner tt --samples 0 --out build/signoff/enkjit
+
+# the timing logic's self-checking bench and reset test, with every case's counts
+logic: $(VENV)/done
+	signoff sim signoff/enkjit.toml logic --corner tt --out build/signoff/logic
+	@cat build/signoff/logic/spec/logic/*/logic_tb.log | grep "logic_tb: case .*: cycles\|logic_tb: cases\|error at" || true
 
 unit: $(VENV)/done
 	$(PYTHON) -m pytest -q tests

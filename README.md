@@ -71,6 +71,7 @@ pending list (signoff/pending), which CI prints.
 
     make run       # whole circuit at typical: block runs, tester procedure, transistor run; prints the figures
     make test      # all of CI: unit tests, signoff lock, and signoff run on each configuration in signoff/
+    make logic     # the timing logic's self-checking bench and reset test in Icarus (benches/logic/), per case
     make converge  # after make run: the typical whole circuit with the other integrator and at half
                    # the step, each compared cycle by cycle with make run's (doc/design_runs.rst)
     make drift     # the whole circuit at 1.98 V with the code found at 1.8 V and 27 C (doc/design_runs.rst)
