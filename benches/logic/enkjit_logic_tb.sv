@@ -1,27 +1,8 @@
 `timescale 1ns/1fs
 
-// Self-checking bench of the timing logic (rtl/enkjit_timing.sv) in its own behavioural
-// surroundings: two counter rings and the LC chain (enkjit_surround.sv), with the typical
-// block-run delays. The reference comes from the surroundings alone, never from the logic's
-// internals:
-//   - the schedule of the datasheet (Operation): reset released on the second gated clk rise,
-//     5 periods of settling, rounds of 4 periods until two sums in a row agree within one tick,
-//     at most three, the last round's counts standing, N_p = count_p / 4;
-//   - ctrl and run of each path from the bench's own ring ticks (Ports, cstart and cend): ctrl
-//     for the edge after clk(n) rises at tick N_p + cstart of the ring that clk(n) started, and
-//     falls at tick min(cend, N_p' - 3) of the ring that clk(n + 1) started;
-//   - the chain's true event times: on every operated cycle of a code inside the window, ctrl
-//     (at the chain) rises after the edge enters and before it leaves, and falls after it leaves
-//     and before the next edge enters;
-//   - dbug = {ctrl at the chain as the edge leaves, ctrl as it entered}, entry moved to the clk
-//     fall, registered on the clk rise, 0 while test_en is low; bit_valid = warm-up done and that
-//     cycle read 2'b10; bit = raw at the clk rise; these three change only on a clk rise (or
-//     when enable drops).
-// Every violation is printed with its time and counted.
-
 module enkjit_logic_tb;
 
-    // ---- surroundings (ns) --------------------------------------------------------------
+    // surroundings (ns)
     real clk_in_ns    = 0.0837;
     real run_ns       = 0.3;
     real tick_ns      = 0.001;
@@ -121,7 +102,7 @@ module enkjit_logic_tb;
         end
     end
 
-    // ---- case bookkeeping ---------------------------------------------------------------
+    // case bookkeeping
     localparam int NO_OPERATION = 0, INSIDE = 1, OUTSIDE = 2;
 
     string  case_name = "start";
@@ -154,7 +135,7 @@ module enkjit_logic_tb;
         if (ok !== 1'b1) fail(what);
     endtask
 
-    // ---- reference ------------------------------------------------------------------------
+    // reference
     integer k, j;                 // gated clk rises at the logic, and edges into the chain, since enable rose
     integer round_now, round_start, rounds, op_first, first_valid;
     integer cnt_e, cnt_o, n_e, n_o, fall_e, fall_o;
@@ -371,7 +352,7 @@ module enkjit_logic_tb;
               $sformatf("bit %b, bit_valid %b or dbug %b changed away from a clk rise (last rise at %0.4f ns)",
                         bit_out, bit_valid, dbug, last_clk_rise_ns));
 
-    // ---- the chain's events ----------------------------------------------------------------
+    // the chain's events
     // ctrl at the chain as the edge enters and leaves; the logic's pins see it through the taps
     // and must see the same, or the case puts a ctrl edge within the taps' skew
     always @(posedge chain_in) if (enable === 1'b1) begin
@@ -461,7 +442,7 @@ module enkjit_logic_tb;
         end
     end
 
-    // ---- test_en ------------------------------------------------------------------------
+    // test_en
     integer toggle_seed = 7;
     always @(posedge clk) if (case_running && test_mode == 1) begin
         // toggles at 1 to 48 ns after a clk rise, on about one rise in two
@@ -471,7 +452,7 @@ module enkjit_logic_tb;
         end
     end
 
-    // ---- cases ------------------------------------------------------------------------
+    // cases
     task automatic defaults();
         cstart = 7'd2;
         cend = 7'd18;

@@ -1,12 +1,5 @@
 `timescale 1ns/1fs
 
-// Reset test of the timing logic in Icarus: every output (run_e, run_o, ctrl, bit, bit_valid,
-// dbug) is sampled at each edge of the SoC's clock, of the logic's gated clock and of enable, and
-// just after each change of an output, from the first time enable is low (the reset) to the end;
-// each output found x or z at a sample counts once. enable starts unknown, falls (the reset),
-// and then rises and falls at several clk phases: during the synchroniser, the measurement and
-// operation, with ctrl high, and for a few ns only.
-
 module enkjit_reset_tb;
 
     real clk_in_ns    = 0.0837;
@@ -89,7 +82,7 @@ module enkjit_reset_tb;
         end
     end
 
-    // ---- sampling ---------------------------------------------------------------------------
+    // sampling
     logic   after_reset = 1'b0;
     integer samples = 0, unknown = 0, valid_bits = 0, ctrl_rises = 0;
 
@@ -119,7 +112,7 @@ module enkjit_reset_tb;
     always @(posedge clk_logic) #0.002 if (bit_valid === 1'b1) valid_bits = valid_bits + 1;
     always @(posedge ctrl) ctrl_rises = ctrl_rises + 1;
 
-    // ---- enable ----------------------------------------------------------------------------
+    // enable
     task automatic enable_at(input logic value, input real phase);
         @(posedge clk);
         #(phase * period_ns) enable = value;

@@ -1,9 +1,5 @@
 `timescale 1ns/1fs
 
-// Behavioural surroundings of the timing logic for its own benches: a counter ring and the LC
-// chain, as the model (model/enkjit_model.sv) has them. Their delays are variables that the
-// bench sets hierarchically; the defaults are the typical block runs of the CI run of 03eccbe.
-
 // counter ring: its first rise ring_start after run, then one rise per period; the period is
 // taken at each start, so a bench can move it between runs
 module enkjit_tb_ring (
