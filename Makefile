@@ -11,7 +11,7 @@ LAYOUT = build/layout/enkjit_lcchain.gds
 # the top bench's typical run folder, as make run and CI leave it
 TYPICAL = build/signoff/enkjit/spec/top/tt
 
-.PHONY: all rtl layout run test unit signoff plots converge crossings drift clean
+.PHONY: all rtl layout run test unit signoff plots converge crossings drift noise streams clean
 
 all: rtl layout
 
@@ -73,6 +73,18 @@ crossings: $(VENV)/done rtl layout
 	signoff sim benches/crossings.toml sampler --out build/signoff/crossings_sampler
 	signoff sim benches/crossings.toml blocks --out build/signoff/crossings_blocks
 	signoff sim benches/crossings.toml top --corner ff_hot_high_rc --out build/signoff/crossings_top
+
+# the fast ring's own jitter at each corner, an estimate from .noise (doc/streams.rst)
+noise: $(VENV)/done
+	for corner in tt slow_cold fast_hot; do \
+		signoff sim benches/design.toml fastring_noise --corner $$corner --out build/signoff/noise_$$corner || exit 1; \
+	done
+
+# 10^5 bits from the model at each corner, each on its own block runs and tester code (doc/streams.rst)
+streams: $(VENV)/done rtl layout
+	@status=0; for corner in tt slow_cold fast_hot; do \
+		signoff sim benches/design.toml streams --corner $$corner --out build/signoff/streams_$$corner || status=1; \
+	done; exit $$status
 
 # datasheet plots from the top bench's typical run; needs doc/requirements.txt
 plots:

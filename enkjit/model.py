@@ -97,13 +97,13 @@ def read_report(path):
                   ticks[0] if ticks else (0, 0))
 
 
-def run(vvp, timing, edges, cstart, cend, folder, test_en=1):
+def run(vvp, timing, edges, cstart, cend, folder, test_en=1, timeout=120):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     report = folder / f"model_{cstart}_{cend}.txt"
     command = ["vvp", "-n", str(vvp), *timing.plusargs(), f"+cstart={cstart}", f"+cend={cend}",
                f"+test_en={test_en}", f"+edges={edges}", f"+report={report}"]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
     if result.returncode != 0 or "FATAL" in result.stdout or "model:" in result.stdout:
         raise ModelError(f"model run failed for cstart {cstart}:\n{result.stdout}{result.stderr}")
     return read_report(report)
