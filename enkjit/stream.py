@@ -107,7 +107,10 @@ def stream(vvp, timing, window, ring_period, ring_jitter, dead_zone_s, folder, b
             "apt_cutoff": result.apt_cutoff,
             "apt_failures": result.apt_failures,
         })
+    # the same sampling with no jitter anywhere, whose true entropy is 0
+    silent, _ = sample(out[0] + top.PERIOD * np.arange(out.size), ring_period, 0.0, dead_zone_s)
     figures.update({
+        "markov_entropy_silent": health.markov_entropy(silent),
         "dead_zone_samples": dead,
         "stream_dbug_misses": sum(value != tester.GOOD for value in dbug),
         "model_edges": int(clk.size),

@@ -76,9 +76,11 @@ pending list (signoff/pending), which CI prints.
     make drift     # the whole circuit at 1.98 V with the code found at 1.8 V and 27 C (doc/design_runs.rst)
     make crossings # the blocks at the crossings of the ranges, and the whole circuit at the slowest
                    # (doc/crossings.rst)
+    make noise     # the fast ring's own jitter at each corner, an estimate from .noise (doc/streams.rst)
+    make streams   # 10^5 bits from the model at each corner with the health tests (doc/streams.rst)
 
 The two commands `make run` and `make test` are all the set-up: they make .venv from
-requirements.txt (numpy, pytest and klayout, the packages that the project imports) with a Python of
+requirements.txt (numpy, scipy, pytest and klayout, the packages that the project imports) with a Python of
 3.12 or newer (PYTHON_BASE, /usr/bin/python3 by default), build the co-simulated logic from rtl/ and
 draw the LC chain into build/layout/. The project needs `signoff`, its sign-off tool, on the PATH,
 together with ngspice with the d_cosim code model, Icarus Verilog, Yosys with read_slang, and the
@@ -98,8 +100,8 @@ need matplotlib (doc/requirements.txt).
 | top/enkjit_top.spice | the macro: blocks, kit cells at the edge of the logic, d_cosim instance |
 | rtl/ | timing generator (enkjit_timing.sv, enkjit_count.sv) |
 | model/ | real-number model around the same RTL |
-| enkjit/ | measurement code, block runs, model driver, tester procedure, top and drift benches, leakage, comparison of whole-circuit runs (converge), tester window at other widths (window) |
+| enkjit/ | measurement code, block runs, model driver, tester procedure, top and drift benches, leakage, comparison of whole-circuit runs (converge), tester window at other widths (window), health tests (health), the fast ring's jitter from .noise (noise), bit streams from the model (stream) |
 | benches/ | signoff benches, the whole-circuit deck (benches/top/whole.sp) and block decks |
 | signoff/ | the configurations (enkjit, lcchain), the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures, design runs outside CI (convergence, code drift, crossings) |
+| doc/ | datasheet, design review, design failures, design runs outside CI (convergence, code drift, crossings, bit streams) |
 | tests/ | pytest cases; inputs in tests/cases/, planted faults in tests/faults/ |
