@@ -445,6 +445,8 @@ Design runs outside CI
 - The whole circuit at 1.98 V with the code found at 1.8 V and 27 C: doc/design_runs.rst.
 - The blocks and the tester's window at three crossings of the ranges, and the whole circuit at
   ff, 1.98 V, 85 C, high R and C: doc/crossings.rst.
+- The fast ring's own jitter at each corner (estimate from .noise), and streams of 10^5 bits from
+  the model with the health tests and their Markov min-entropy estimate: doc/streams.rst.
 
 The LC chain's own configuration (signoff/lcchain.toml, extracted chain, 2.5 uA lines from the
 bench, same CI run) gives x of 4.69, 4.45 and 3.38 at tt, slow_cold and fast_hot, and L_f of
