@@ -29,7 +29,8 @@ The deck runs without KLU (.options sparse), because KLU breaks .noise. The per-
 contributions show that the bias cell's poly resistor (xbias.xrs, res_high_po) makes thermal noise
 in ngspice, and the run fails if it makes none. The stage's own sources carry most of the noise.
 
-Runs of `make noise` (benches/design.toml fastring_noise), commit 5774b5f, schematics:
+Runs of the fastring_noise bench (benches/design.toml, the commands of `make noise`), code of
+commit 5774b5f, schematics:
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +92,8 @@ and the Markov estimate of Sect. 6.3.3, whose min-entropy per bit sets both cuto
 (enkjit/health.py). The estimate is reported and not held to any limit. A repetition-count
 failure is counted once for each run that reaches the cutoff.
 
-Runs of `make streams`, commit cbdabce, LC chain extracted and the other blocks on their
+Runs of the streams bench (the commands of `make streams`), code of commit cbdabce, LC chain
+extracted and the other blocks on their
 schematics for the block runs, all figures from the model:
 
 .. list-table::
