@@ -93,8 +93,7 @@ and the Markov estimate of Sect. 6.3.3, whose min-entropy per bit sets both cuto
 failure is counted once for each run that reaches the cutoff.
 
 Runs of the streams bench (the commands of `make streams`), code of commit cbdabce, LC chain
-extracted and the other blocks on their
-schematics for the block runs, all figures from the model:
+extracted and the other blocks on their schematics for the block runs, all figures from the model:
 
 .. list-table::
    :header-rows: 1
