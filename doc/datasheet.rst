@@ -869,6 +869,8 @@ Design runs outside CI
 
 - Convergence of the gain with the integrator and the step, and the profile of a whole-circuit
   run: doc/design_runs.rst.
+- The fast ring's own jitter at each corner (estimate from .noise), and streams of 10^5 bits from
+  the model with the health tests and their Markov min-entropy estimate: doc/streams.rst.
 
 The LC chain's own configuration (signoff/lcchain.toml, extracted chain, 2.5 uA lines from the
 bench, same CI run) gives x of 4.69, 4.45 and 3.38 at tt, slow_cold and fast_hot, and L_f of
