@@ -1,65 +1,81 @@
 """Library leakage of the timing logic, added to the transistor power-down current."""
 
-import json
 import os
 import re
 import subprocess
 import sys
 import tempfile
-from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/enkjit_timing.sv", "rtl/enkjit_count.sv"]
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+SUPPLY_V = 1.8
+
+# Every input is held low in power-down (clk and enter behind the enable gate, out held low, the
+# rings stopped), and every register sits in its reset state, so the leakage is that of one state
+# rather than OpenSTA's default of inputs high half the time.
+POWER_SCRIPT = """\
+read_liberty {liberty}
+read_verilog {netlist}
+link_design {top}
+set_power_activity -input -density 0 -duty 0
+foreach register [get_cells -quiet [all_registers]] {{
+  set duty [expr {{[string match *dfst* [get_property $register ref_name]] ? 1 : 0}}]
+  foreach pin [get_pins -quiet -of_objects $register -filter "direction == output"] {{
+    set_power_activity -pins $pin -density 0 -duty $duty
+  }}
+}}
+puts "cells = [llength [get_cells *]]"
+report_power -digits 6
+"""
 
 
 class LeakageError(RuntimeError):
-    """Synthesis failed, or a cell or figure cannot be found."""
+    """Synthesis or OpenSTA failed, or a figure cannot be found."""
 
 
-def liberty_leakage(text):
-    """cell name -> cell_leakage_power, in the library's leakage unit."""
-    unit = re.search(r'leakage_power_unit\s*:\s*"?1(\w+)"?', text)
-    if not unit or unit.group(1) != "nW":
-        raise LeakageError("library leakage unit is not 1 nW")
-    leakage = {}
-    for match in re.finditer(r'\bcell\s*\(\s*"?([\w]+)"?\s*\)\s*\{', text):
-        rest = text[match.end():match.end() + 200000]
-        next_cell = re.search(r'\bcell\s*\(', rest)
-        body = rest[:next_cell.start()] if next_cell else rest
-        value = re.search(r'cell_leakage_power\s*:\s*([-+0-9.eE]+)', body)
-        if value:
-            leakage[match.group(1)] = float(value.group(1))
-    if not leakage:
-        raise LeakageError("no cell_leakage_power in the library")
-    return leakage
+def read_power_report(text):
+    """Cell count and the Total row of OpenSTA's report_power, in watts."""
+    cells = re.findall(r"^cells = (\d+)\s*$", text, re.MULTILINE)
+    if len(cells) != 1:
+        raise LeakageError("OpenSTA printed no cell count")
+    number = r"([-+0-9.eE]+)"
+    rows = re.findall(rf"^Total\s+{number}\s+{number}\s+{number}\s+{number}\s+[0-9.]+%\s*$",
+                      text, re.MULTILINE)
+    if len(rows) != 1:
+        raise LeakageError(f"report_power printed {len(rows)} Total rows, not one")
+    try:
+        internal, switching, leakage, total = (float(value) for value in rows[0])
+    except ValueError as error:
+        raise LeakageError(f"unreadable Total row: {rows[0]}") from error
+    return {"cells": int(cells[0]), "internal_w": internal, "switching_w": switching,
+            "leakage_w": leakage, "total_w": total}
 
 
-def synthesised_cells(liberty_path):
+def sta_power(liberty_path, netlist, top):
     with tempfile.TemporaryDirectory() as folder:
-        netlist = Path(folder) / "timing.json"
-        sources = " ".join(str(ROOT / source) for source in SOURCES)
-        script = (f"read_slang {sources} --top enkjit_timing; synth -top enkjit_timing; "
-                  f"dfflibmap -liberty {liberty_path}; abc -liberty {liberty_path}; "
-                  f"opt_clean; write_json {netlist}")
-        result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
-        if result.returncode != 0 or not netlist.is_file():
-            raise LeakageError("synthesis failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
-        design = json.loads(netlist.read_text())
-    cells = Counter()
-    for cell in design["modules"]["enkjit_timing"]["cells"].values():
-        cells[cell["type"]] += 1
-    return cells
+        script = Path(folder) / "power.tcl"
+        script.write_text(POWER_SCRIPT.format(liberty=liberty_path, netlist=netlist, top=top))
+        try:
+            result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                                    capture_output=True, text=True, timeout=600)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise LeakageError(f"OpenSTA did not run: {error}") from error
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^(Error|Warning)\b", text, re.MULTILINE):
+        raise LeakageError("OpenSTA failed or warned:\n" + text[-3000:])
+    return read_power_report(text)
 
 
-def total_leakage_nw(cells, leakage):
-    total = 0.0
-    for name, count in cells.items():
-        if name not in leakage:
-            raise LeakageError(f"{name} has no leakage in the library")
-        total += count * leakage[name]
-    return total
+def synthesise(liberty_path, netlist):
+    sources = " ".join(str(ROOT / source) for source in SOURCES)
+    script = (f"read_slang {sources} --top enkjit_timing; synth -top enkjit_timing; "
+              f"dfflibmap -liberty {liberty_path}; abc -liberty {liberty_path}; "
+              f"opt_clean; write_verilog -noattr {netlist}")
+    result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
+    if result.returncode != 0 or not Path(netlist).is_file():
+        raise LeakageError("synthesis failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
 
 
 def analog_figure(log_text):
@@ -78,10 +94,12 @@ def main():
     liberty_path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBERTY
     if not liberty_path.is_file():
         raise LeakageError(f"no Liberty at {liberty_path}")
-    cells = synthesised_cells(liberty_path)
-    # leakage power at 1.8 V over the supply gives the current
-    logic = total_leakage_nw(cells, liberty_leakage(liberty_path.read_text())) / 1.8
-    print(f"logic_cells = {sum(cells.values())}")
+    with tempfile.TemporaryDirectory() as work:
+        netlist = Path(work) / "enkjit_timing.v"
+        synthesise(liberty_path, netlist)
+        power = sta_power(liberty_path, netlist, "enkjit_timing")
+    logic = power["leakage_w"] * 1e9 / SUPPLY_V
+    print(f"logic_cells = {power['cells']}")
     print(f"logic_leakage_na = {logic:.6g}")
     print(f"current_na = {analog + logic:.6g}")
 
@@ -89,6 +107,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LeakageError, OSError, KeyError, ValueError) as error:
+    except (LeakageError, OSError, ValueError) as error:
         print(f"leakage: {error}", file=sys.stderr)
         sys.exit(1)

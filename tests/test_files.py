@@ -1,6 +1,6 @@
 import pytest
 
-from enkjit import leakage, model, spice
+from enkjit import model, spice
 
 
 def test_model_report(cases):
@@ -33,28 +33,6 @@ def test_wrdata_columns(cases):
 def test_figures_from_output():
     text = "gain = 4.5\nnoise here\n x_ps=-3e-12 \nname = \ncase 1: 4 nA\n"
     assert spice.parse_figures(text) == {"gain": 4.5, "x_ps": -3e-12}
-
-
-def test_liberty_leakage(cases):
-    table = leakage.liberty_leakage((cases / "tiny.lib").read_text())
-    assert table == {"lib__inv_1": 0.0025, "lib__dff_1": 0.0100}
-    cells = {"lib__inv_1": 4, "lib__dff_1": 2}
-    assert leakage.total_leakage_nw(cells, table) == pytest.approx(0.03)
-    with pytest.raises(leakage.LeakageError):
-        leakage.total_leakage_nw({"lib__nand2_1": 1}, table)
-
-
-def test_liberty_in_another_unit_fails(cases):
-    with pytest.raises(leakage.LeakageError):
-        leakage.liberty_leakage((cases / "tiny_unit_uw.lib").read_text())
-
-
-def test_analog_figure_must_be_printed_once():
-    assert leakage.analog_figure("x\nanalog_na = 12.5\n") == 12.5
-    with pytest.raises(leakage.LeakageError):
-        leakage.analog_figure("analog_na = 1\nanalog_na = 2\n")
-    with pytest.raises(leakage.LeakageError):
-        leakage.analog_figure("analog_na = \n")
 
 
 def test_repeated_time_point_keeps_the_later_value(cases):

@@ -48,10 +48,12 @@ loads.
 
 The table is a summary of the datasheet (doc/datasheet.rst), which lists every figure with its
 source, the mismatch samples, the crossings and the design runs. Every figure here is from the CI
-run of commit 03eccbe in a clean clone (`.ci/run`, empty HOME, eight cores). "extracted" means
+run of commit 03eccbe in a clean clone (`.ci/run`, empty HOME, eight cores), except logic power,
+which is from a run of the flow bench (`signoff sim signoff/enkjit.toml flow`). "extracted" means
 the LC chain's extracted netlist with the other blocks on their schematics and the timing logic
-co-simulated in Icarus through d_cosim. Every row that is not met or not built stands on the
-pending list (signoff/pending), which CI prints.
+co-simulated in Icarus through d_cosim, and "routed logic" the timing logic through the stock
+OpenROAD flow on sky130hd with its extracted wiring. Every row that is not met or not built stands
+on the pending list (signoff/pending), which CI prints.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 | --- | --- | --- | --- | --- | --- |
@@ -61,6 +63,7 @@ pending list (signoff/pending), which CI prints.
 | minority bits among 50 valid bits | 20 | 18 | 21 | at least 10 | extracted |
 | wake-up, enable to first bit_valid | 0.975 us | 0.975 us | 0.975 us | at most 1.5 us | extracted |
 | active current, analog blocks | 126.1 uA | 80.5 uA | 202.1 uA | at most 220 uA at tt | extracted |
+| logic power, rings running 55% of the time | 755.6 uW | | | none (stretch row) | routed logic |
 | power-down current | 7.98 nA | | | at most 100 nA at tt | schematic |
 | model gain, silent, two-point x | 6.50 (28.4% off) | 5.83 | 6.02 | within 15% at tt (unmet) | model |
 | window, code (cstart) | 3 codes, 2 | 4 codes, 2 | 3 codes, 2 | at least 3 codes (project) | model |
@@ -81,10 +84,11 @@ The two commands `make run` and `make test` are all the set-up: they make .venv 
 requirements.txt (numpy, pytest and klayout, the packages that the project imports) with a Python of
 3.12 or newer (PYTHON_BASE, /usr/bin/python3 by default), build the co-simulated logic from rtl/ and
 draw the LC chain into build/layout/. The project needs `signoff`, its sign-off tool, on the PATH,
-together with ngspice with the d_cosim code model, Icarus Verilog, Yosys with read_slang, and the
-SKY130 PDK under PDK_ROOT. `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that all that failed stands on the pending list. `make run` ends with a make
-error while any row at tt is missed, after it has printed the figures.
+together with ngspice with the d_cosim code model, Icarus Verilog, Yosys with read_slang, OpenSTA,
+the OpenROAD flow scripts under FLOW_HOME and the SKY130 PDK under PDK_ROOT. `signoff run` ends with
+its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands on the
+pending list. `make run` ends with a make error while any row at tt is missed, after it has printed
+the figures.
 
 .ci/run installs the Debian packages that the build needs and runs `make test`. The datasheet plots
 need matplotlib (doc/requirements.txt).
@@ -97,8 +101,9 @@ need matplotlib (doc/requirements.txt).
 | layout/ | klayout.db script of the LC chain |
 | top/enkjit_top.spice | the macro: blocks, kit cells at the edge of the logic, d_cosim instance |
 | rtl/ | timing generator (enkjit_timing.sv, enkjit_count.sv) |
+| flow/ | the timing generator's OpenROAD flow: configuration, constraints, post-tree step and the per-corner reports |
 | model/ | real-number model around the same RTL |
-| enkjit/ | measurement code, block runs, model driver, tester procedure, top and drift benches, leakage, comparison of whole-circuit runs (converge), tester window at other widths (window) |
+| enkjit/ | measurement code, block runs, model driver, tester procedure, top and drift benches, leakage, flow bench, comparison of whole-circuit runs (converge), tester window at other widths (window) |
 | benches/ | signoff benches, the whole-circuit deck (benches/top/whole.sp) and block decks |
 | signoff/ | the configurations (enkjit, lcchain), the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, design runs outside CI (convergence, code drift, crossings) |
