@@ -29,43 +29,9 @@ The deck runs without KLU (.options sparse), because KLU breaks .noise. The per-
 contributions show that the bias cell's poly resistor (xbias.xrs, res_high_po) makes thermal noise
 in ngspice, and the run fails if it makes none. The stage's own sources carry most of the noise.
 
-Runs of the fastring_noise bench (benches/design.toml, the commands of `make noise`), code of
-commit 5774b5f, schematics:
+The figures at each corner are in the datasheet (Entropy).
 
-.. list-table::
-   :header-rows: 1
-
-   * - figure (estimate from .noise)
-     - tt
-     - slow_cold
-     - fast_hot
-   * - ring period (block run)
-     - 1823.8 ps
-     - 3071.6 ps
-     - 1137.5 ps
-   * - period jitter
-     - 4.92 ps
-     - 7.29 ps
-     - 3.68 ps
-   * - jitter over one clk period, 50 ns
-     - 25.8 ps
-     - 29.4 ps
-     - 24.4 ps
-   * - fall and rise current
-     - 9.86, 7.66 uA
-     - 8.90, 4.51 uA
-     - 11.42, 12.32 uA
-   * - stage sources' share of the noise, fall and rise
-     - 94%, 63%
-     - 95%, 67%
-     - 94%, 59%
-   * - poly resistor's share, fall and rise
-     - 0.038%, 0.061%
-     - 0.043%, 0.041%
-     - 0.036%, 0.077%
-
-slow_cold is ss, 1.62 V, -20 C with high R and C, and fast_hot is ff, 1.98 V, 85 C with low R
-and C. `python3 -m enkjit.noise` prints the same figures for the corner that signoff sets, and
+`python3 -m enkjit.noise` prints the same figures for the corner that signoff sets, and
 enkjit.noise.estimate() returns them to another bench.
 
 Streams from the model
@@ -92,88 +58,8 @@ and the Markov estimate of Sect. 6.3.3, whose min-entropy per bit sets both cuto
 (enkjit/health.py). The estimate is reported and not held to any limit. A repetition-count
 failure is counted once for each run that reaches the cutoff.
 
-Runs of the streams bench (the commands of `make streams`), code of commit cbdabce, LC chain
-extracted and the other blocks on their schematics for the block runs, all figures from the model:
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - slow_cold
-     - fast_hot
-   * - bits
-     - 100,000
-     - 100,000
-     - 100,000
-   * - ones fraction
-     - 0.5010
-     - 0.5006
-     - 0.4993
-   * - Markov min-entropy per bit
-     - 0.304
-     - 0.847
-     - 0.289
-   * - the same with no jitter anywhere
-     - 0.274
-     - 0.848
-     - 0.138
-   * - longest run
-     - 6
-     - 3
-     - 22
-   * - repetition-count cutoff, failures
-     - 67, 0
-     - 25, 0
-     - 71, 0
-   * - adaptive-proportion cutoff, failures
-     - 888, 0
-     - 645, 0
-     - 895, 0
-   * - samples in the dead zone
-     - 549
-     - 333
-     - 895
-   * - cycles not reading 2'b10
-     - 0
-     - 0
-     - 0
-   * - model gain at this code
-     - 6.50
-     - 5.83
-     - 6.02
-   * - cstart, window
-     - 2, 3 codes
-     - 2, 4 codes
-     - 2, 3 codes
-   * - ring period, ring_fraction
-     - 1823.8 ps, 0.415
-     - 3071.6 ps, 0.278
-     - 1137.5 ps, 0.956
-   * - ring jitter over 50 ns (estimate from .noise)
-     - 25.8 ps
-     - 29.4 ps
-     - 24.4 ps
-   * - sampler dead zone
-     - 5 ps
-     - 5 ps
-     - 5 ps
-
-What the Markov estimate shows
-------------------------------
-
-The estimate shows that no stream is stuck or biased: the ones fraction is within 0.001 of a half,
-no run is longer than 22 bits, and both tests pass at the cutoffs that it sets. It
-cannot show how much of a bit is random. It sees only how a bit depends on the one before, and
-the clk period is not a whole number of ring periods, so the ring's phase steps by ring_fraction
-from sample to sample and the bits follow a pattern that spans several samples. A first-order
-model reads that pattern as entropy. The same sampling with no jitter at all, whose true entropy
-is 0, reads 0.274 bits per bit at tt, 0.848 at slow_cold and 0.138 at fast_hot, against 0.304,
-0.847 and 0.289 for the jittered streams. At fast_hot, where 50 ns is close to a whole number of
-ring periods, the silent pattern is slow and the jitter's share shows, but at slow_cold the two
-cannot be told apart. The stream's own figure is therefore an upper bound of the first-order kind and not a
-measure of the jitter's entropy. The cutoffs set from it are the cutoffs of a source that claims
-that much, and passing them shows only that the stream does not behave worse than that claim.
+The figures at each corner, and what the Markov estimate shows of them, are in the datasheet
+(Entropy).
 
 Run cost
 --------

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from enkjit import blocks, equation, measure, model, spice, tester, top
+from enkjit import blocks, equation, health, measure, model, noise, spice, stream, tester, top
 
 SEED = 20261225            # clk of the long runs
 RING_SEEDS = (7001, 7002)  # the even and odd rings' jitter
@@ -15,6 +15,8 @@ CYCLES = 10000
 # white ring jitter of sigma_in^2/mu_in per unit time (ns^2/ns)
 RING_NOISE_NS = (top.SIGMA * 1e9) ** 2 / (top.PERIOD * 1e9)
 SPREAD_BLOCKS = 20
+# the short stream runs at one corner only; make streams runs the long ones at every corner
+STREAM_CORNER = "tt"
 
 
 def long_clock(cycles=CYCLES):
@@ -76,6 +78,28 @@ def run_case(vvp, timing, edges_path, window, folder, ring_noise_ns, cycles=CYCL
     }
 
 
+def short_stream(vdd, folder, vvp, timing, window):
+    """The fast ring's jitter (estimate from .noise), the sampler's dead zone and a short stream
+    from the silent model at the tester's code, with its health tests."""
+    fast = spice.run(blocks.deck("fastring", vdd), folder / "fastring", "fastring", expect=["ring_period_s"])
+    period = fast["ring_period_s"]
+    jitter = noise.estimate(vdd, folder / "noise", ring_period=period)
+    zone = stream.dead_zone(vdd, folder)
+    _, result = stream.short_stream(vvp, timing, window, period, jitter.clk_jitter, zone, folder / "stream")
+    if "rct_cutoff" not in result:
+        raise health.HealthError("the short stream's Markov estimate is 0 bits per bit, so no cutoff was set")
+    figures = {
+        "ring_period_jitter_fs": jitter.period_jitter * 1e15,
+        "ring_clk_jitter_ps": jitter.clk_jitter * 1e12,
+        "dead_zone_ps": zone * 1e12,
+    }
+    for name in ("bits", "ones_fraction", "markov_entropy", "markov_entropy_silent", "longest_run",
+                 "rct_cutoff", "rct_failures", "apt_cutoff", "apt_failures", "dead_zone_samples",
+                 "stream_dbug_misses"):
+        figures[name if name.startswith("stream_") else f"stream_{name}"] = result[name]
+    return figures
+
+
 def main():
     vdd, folder = spice.corner()
     folder.mkdir(parents=True, exist_ok=True)
@@ -115,6 +139,9 @@ def main():
         "spread_noisy_pct": 100.0 * noisy["spread"] / noisy["gain"],
         "equation_error_pct": max(error_silent, error_noisy),
     }
+    if os.environ.get("SIGNOFF_CORNER") == STREAM_CORNER:
+        figures.update(short_stream(vdd, folder, vvp, timing, window))
+
     children = os.times()
     figures["cpu_min"] = (time.process_time() - begun + children.children_user
                           + children.children_system) / 60.0
@@ -126,6 +153,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, model.ModelError, tester.WindowError, measure.MeasureError,
-            ValueError) as error:
+            health.HealthError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
