@@ -266,9 +266,11 @@ model on block runs of the same corner; "schematic" is a block run on schematics
      - 0
      - model
 
-The power-down current at tt is 7.98 nA (off bench, schematic): 6.67 nA of the analog blocks at
-worst over enable held low (4.71 nA) and four phases of enable falling, each read 2 us after its drop, and
-1.31 nA of library leakage of the 624 cells of the synthesised logic. The limit is 100 nA.
+The power-down current at tt is 8.07 nA (off bench, schematic, `signoff sim` at commit 610c138):
+6.67 nA of the analog blocks at worst over enable held low (4.71 nA) and four phases of enable
+falling, each read 2 us after its drop, and 1.40 nA of library leakage of the 624 cells of the
+synthesised logic, from OpenSTA's power report with the logic in its power-down state. The limit
+is 100 nA.
 
 Mismatch samples at tt (five fixed seeds, each with its own block runs and tester code):
 
@@ -446,6 +448,67 @@ the equation's term does. The silent gain differs from the top bench's model_gai
 because the top bench reads the 50 cycles of the gain run and this bench 10,000 cycles of another
 seed. The bench shows that the model follows the equation. It does not show that the transistor
 circuit does, which is the row model_match.
+
+Timing logic
+------------
+
+The logic bench (`signoff sim signoff/enkjit.toml logic`, commit d21cc95) runs the timing RTL in
+Icarus inside behavioural counter rings and chain with the typical block-run delays. It checks
+every cycle of 18 cases against the rules of the Ports and Operation sections: ctrl and run tick
+for tick, ctrl against the chain's entry and exit, dbug with test_en high and low, and bit_valid
+after the warm-up on good cycles only. The cases cover the window's edges and the codes just
+outside it, measurement rounds that disagree, cend beyond N' - 3 on rings of different periods,
+test_en toggled, the chain's mode forced high during the wake-up, lost out edges, and enable
+dropped and raised at several clk phases. The reset test samples every output at each edge of
+clk, of the gated clock and of enable, and after every output change, with enable toggled.
+
+The flow bench (`signoff sim signoff/enkjit.toml flow`, commit 610c138) takes the RTL through the
+stock OpenROAD flow on sky130hd. Its clocks are clk at 50 ns and each tick at 1.23 ns, the
+shortest counter period found anywhere (ff, 1.62 V, 85 C, low R and C, Crossings of the ranges),
+with a 5% derate. The slow library is ss_n40C_1v60 and the fast one ff_n40C_1v95. Logic power is
+taken at tt with clk at 20 MHz and each ring running at its typical 1.61 ns for 55% of the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+     - source
+   * - errors of the self-checking bench (860 cycles, 12,327 checks)
+     - 0
+     - 0
+     - logic simulation
+   * - unknown outputs after reset (957 samples)
+     - 0
+     - 0
+     - logic simulation
+   * - errors with the capture clocks of dbug swapped (planted fault)
+     - 837
+     - caught
+     - logic simulation
+   * - setup slack, slow and fast library
+     - -3.52 ns, +0.02 ns
+     - at least 0 (unmet)
+     - routed logic
+   * - hold slack, slow and fast library
+     - 0.17 ns, 0.13 ns
+     - at least 0
+     - routed logic
+   * - detailed-route DRC and antenna violations
+     - 0, 0
+     - 0
+     - routed logic
+   * - logic power at tt (clock trees 424 uW, flops 260 uW, gates 71 uW)
+     - 755.6 uW
+     - stretch, no limit
+     - routed logic
+
+The fault count is from `signoff run signoff/enkjit.toml --only faults` at commit 414a5fc. The
+setup miss is on the tick-rate phase select into the ctrl toggles. At ss_n40C_1v60 a flop through
+any two-input gate misses 1.23 ns, so that row waits for tick-rate logic that is a shift register
+only (doc/failures/flow-tick-select-slow-corner.rst). The logic draws about three times the power
+of the analog blocks (126.1 uA at 1.8 V, 227 uW), most of it in the clock trees of the two ticks.
 
 Entropy
 -------
@@ -1014,7 +1077,7 @@ Notes on the figures:
   x_local is the chain's slope at the code.
 - ctrl_rms_ps is mostly the bridges' quantisation of ctrl at the 10 ps step (doc/design_runs.rst).
 - active_ua is the mean supply current of the analog blocks over the measured cycles. Logic power
-  from the routed netlist is not available yet.
+  from the routed netlist is listed under Timing logic.
 
 Plots
 -----

@@ -47,13 +47,14 @@ loads.
 ## Results
 
 The table is a summary of the datasheet (doc/datasheet.rst), which lists every figure with its
-source, the mismatch samples, the crossings and the design runs. Every figure here is from the CI
-run of commit 03eccbe in a clean clone (`.ci/run`, empty HOME, eight cores), except logic power,
-which is from a run of the flow bench (`signoff sim signoff/enkjit.toml flow`). "extracted" means
-the LC chain's extracted netlist with the other blocks on their schematics and the timing logic
-co-simulated in Icarus through d_cosim, and "routed logic" the timing logic through the stock
-OpenROAD flow on sky130hd with its extracted wiring. Every row that is not met or not built stands
-on the pending list (signoff/pending), which CI prints.
+source and run, the mismatch samples, the crossings and the design runs. The transistor and model
+figures of the top, drift and chain benches are from the CI run of commit 03eccbe in a clean clone
+(`.ci/run`, empty HOME, eight cores); the off bench, the model bench, the logic and flow benches
+and the streams are from the `signoff sim` runs that the datasheet names. "extracted" means the LC chain's
+extracted netlist with the other blocks on their schematics and the timing logic co-simulated in
+Icarus through d_cosim, and "routed logic" the timing logic through the stock OpenROAD flow on
+sky130hd with its extracted wiring. Every row that is not met or not built stands on the pending
+list (signoff/pending), which CI prints.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 | --- | --- | --- | --- | --- | --- |
@@ -64,8 +65,13 @@ on the pending list (signoff/pending), which CI prints.
 | wake-up, enable to first bit_valid | 0.975 us | 0.975 us | 0.975 us | at most 1.5 us | extracted |
 | active current, analog blocks | 126.1 uA | 80.5 uA | 202.1 uA | at most 220 uA at tt | extracted |
 | logic power, rings running 55% of the time | 755.6 uW | | | none (stretch row) | routed logic |
-| power-down current | 7.98 nA | | | at most 100 nA at tt | schematic |
+| power-down current | 8.07 nA | | | at most 100 nA at tt | schematic |
 | model gain, silent, two-point x | 6.50 (28.4% off) | 5.83 | 6.02 | within 15% at tt (unmet) | model |
+| model gain against the gain equation, worst of a = 0 and ring jitter | 0.64% | 0.16% | 0.44% | within 5% | model |
+| Markov min-entropy per bit, 10^5 bits (same sampling with no jitter) | 0.304 (0.274) | 0.847 (0.848) | 0.289 (0.138) | none (reported) | model |
+| logic bench errors, unknown outputs after reset | 0, 0 | | | 0, 0 | logic simulation |
+| setup slack, slow and fast library, ticks at 1.23 ns | -3.52 ns, +0.02 ns | | | at least 0 (unmet) | routed logic |
+| hold slack; route violations | 0.13 ns; 0 | | | at least 0; 0 | routed logic |
 | window, code (cstart) | 3 codes, 2 | 4 codes, 2 | 3 codes, 2 | at least 3 codes (project) | model |
 | code drift, 1.62 V, 1.98 V, -20 C, 85 C | 0 cycles missed | 0 | 0 | 0 (project) | model |
 | LC chain x (lcchain configuration) | 4.69 | 4.45 | 3.38 | at least 3.0 (project) | extracted |
@@ -82,6 +88,7 @@ on the pending list (signoff/pending), which CI prints.
                    # (datasheet, Crossings of the ranges)
     make noise     # the fast ring's own jitter at each corner, an estimate from .noise (doc/streams.rst)
     make streams   # 10^5 bits from the model at each corner with the health tests (doc/streams.rst)
+    make plots     # after make signoff: the datasheet's plots from the top and model benches' runs
 
 The two commands `make run` and `make test` are all the set-up: they make .venv from
 requirements.txt (numpy, scipy, pytest and klayout, the packages that the project imports) with a Python of
@@ -106,7 +113,7 @@ need matplotlib (doc/requirements.txt).
 | rtl/ | timing generator (enkjit_timing.sv, enkjit_count.sv) |
 | flow/ | the timing generator's OpenROAD flow: configuration, constraints, post-tree step and the per-corner reports |
 | model/ | real-number model around the same RTL |
-| enkjit/ | measurement code, block runs, model driver, tester procedure, top and drift benches, leakage, flow bench, comparison of whole-circuit runs (converge), tester window at other widths (window), health tests (health), the fast ring's jitter from .noise (noise), bit streams from the model (stream) |
+| enkjit/ | measurement code, block runs, model driver, tester procedure, top, drift, model (modelbench, with the gain equation in equation) and logic benches, leakage, flow bench, comparison of whole-circuit runs (converge), tester window at other widths (window), health tests (health), the fast ring's jitter from .noise (noise), bit streams from the model (stream) |
 | benches/ | signoff benches, the whole-circuit deck (benches/top/whole.sp) and block decks |
 | signoff/ | the configurations (enkjit, lcchain), the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, design runs outside CI (convergence, code drift, crossings, bit streams) |
