@@ -25,15 +25,17 @@ says so, and the case stands on the pending list.
      - blocks the gain, dbug and function rows
      - Every adc_bridge has in_low = in_high = vdd/2. The bench wrapper of the logic raises a
        sticky flag when any input is unknown, and the top bench fails on that flag.
-     - top bench at tt (dbug_misses, and the unknown flag ends the run with an error). The
-       logic bench's unknown-output check is not built yet.
+     - top bench at tt (dbug_misses, and the unknown flag ends the run with an error); the reset
+       test in Icarus, row logic_reset (unknown outputs at every sample after reset)
    * - 2
      - A model that takes a from the latency ratio gives 7.65 at x = 4.5, while the silent
        transistors give 5.70.
      - blocks model_match or model_equation
      - The top bench compares the silent model (a = 0) with the silent transistors. The model
-       bench with ring jitter and the equation check come with the model bench.
-     - model_match in the top bench; model_equation not covered yet
+       bench gives the rings white jitter of sigma_in^2/mu_in per unit time and checks the
+       equation at the measured a and at a = 0.
+     - model_match in the top bench (pending); model_equation in the model bench at every corner,
+       which prints a beside the latency ratio
    * - 3
      - A clk that keeps running in power-down clocks the synchroniser and the receiver, about
        11 times the power-down limit.
@@ -56,15 +58,17 @@ says so, and the case stands on the pending list.
      - blocks function_typical near an integer ratio
      - The fast ring aims at a fractional ratio near 0.5. The datasheet says that the row shows
        function, not entropy.
-     - top bench prints ring_fraction at each corner
+     - top bench prints ring_fraction at each corner; the model's streams set the Markov estimate
+       beside that of the same sampling with no jitter (make streams, datasheet, Entropy)
    * - 6
      - The count-and-compare path at the tick rate is 2.4 to 2.9 ns at the slow libraries,
        against a tick period of 1.5 to 2.7 ns.
      - blocks setup_slack and dbug_window
      - A Johnson prescaler carries the count. Only the final phase select and the ctrl flop run
        at the tick rate.
-     - the prescaler is in rtl/enkjit_count.sv. Its slack is not covered yet (flow bench not
-       built).
+     - the flow bench, rows setup_slack and hold_slack with the ticks at 1.23 ns, the shortest
+       found at the crossings; setup misses at the slow library on the tick-rate select (pending
+       enkjit:spec:setup_slack, doc/failures/flow-tick-select-slow-corner.rst)
    * - 7
      - Two adjacent ring taps are both high or both low for about 240 ps of each period, where
        the offset decides or nothing does.
@@ -139,7 +143,7 @@ says so, and the case stands on the pending list.
        edge started, at tick cend or tick N' - 3, whichever comes first (row 21). Each ring rests
        about 45 ns.
      - rows window_codes and the fall margins at every corner and sample; the window and the top
-       bench at the crossings (make crossings, doc/crossings.rst)
+       bench at the crossings (make crossings, datasheet)
    * - 17
      - A whole-tick count per ring parts the two paths by up to a code.
      - costs margin, blocks the mismatch rows on some dies
@@ -207,8 +211,8 @@ says so, and the case stands on the pending list.
        N_p' + cstart at which that ring stops, so ctrl always falls.
      - rows fall_after_exit, fall_before_entry and window_codes at every corner and sample; the
        window on the model at the crossings and the top bench at ff, 1.98 V, 85 C, high R and C
-       (make crossings, doc/crossings.rst); the logic bench's case with cend beyond N is not
-       built yet (pending enkjit:spec:logic_bench)
+       (make crossings, datasheet); the logic bench's cases with cend beyond N_p' - 3 on rings of
+       equal and of different periods, row logic_bench
    * - 22
      - A fixed 300 ps stands in for the logic on the ctrl path.
      - breaks the rule against ideal delays between blocks
@@ -224,9 +228,9 @@ says so, and the case stands on the pending list.
      - costs margin; an unbounded wake-up
      - At most three rounds (ROUNDS in rtl/enkjit_timing.sv); the last round's counts stand when
        the rounds still disagree. The drift bench's shift of ctrl per mV is not built yet.
-     - row wakeup at every corner and sample; the logic bench's disagreeing-rounds case and the
-       drift bench's supply figures are not built yet (pending enkjit:spec:logic_bench,
-       drift_supply_step)
+     - row wakeup at every corner and sample; the logic bench's cases of rounds that never agree,
+       agree late and differ by one and two ticks (row logic_bench); the drift bench's supply
+       figures are not built yet (pending drift_supply_step)
    * - 25
      - A whole-circuit corner run cost 60 to 87 min of CPU.
      - CI near its 120 min hard limit
@@ -239,8 +243,8 @@ says so, and the case stands on the pending list.
      - blocks wakeup on a die that needs the rounds the bound allows
      - At most three rounds; the whole-circuit clock gives 25 plain periods, which hold the first
        bit_valid at the bound (clk edge 24).
-     - row wakeup at every corner and sample; the logic bench's disagreeing-rounds case is not
-       built yet (pending enkjit:spec:logic_bench)
+     - row wakeup at every corner and sample; the logic bench's case of rounds that never agree,
+       where the third round's counts stand (row logic_bench)
    * - 27
      - A slow ramp on the switch gates does not spread the switching.
      - would leave the linearity row unmet
@@ -250,9 +254,9 @@ says so, and the case stands on the pending list.
      - No single F keeps both fall margins on the slow side of the range.
      - blocks fall_before_entry and the window at the crossing
      - F = 3, checked at the worst fraction of the count for every Tc where N_p' - F governs
-       (python3 -m enkjit.window --lead, doc/crossings.rst). x L_f within 40 ns at the crossings
+       (python3 -m enkjit.window --lead, datasheet). x L_f within 40 ns at the crossings
        comes with the linear chain.
-     - rows fall_before_entry and window_codes; the crossing's top bench run (doc/crossings.rst);
+     - rows fall_before_entry and window_codes; the crossing's top bench run (datasheet);
        pending slow_flight_budget
    * - 29
      - The time step cannot rise far while the bridges quantise ctrl.
@@ -266,4 +270,4 @@ says so, and the case stands on the pending list.
      - The fall rule of row 21 widens the window; the tester sets the centre of the highest group.
      - rows switch_fraction and switch_fraction_mismatch (the code's switch between 0.15 and 0.85
        of the fast flight, model); the top bench at ff, 1.98 V, 85 C, high R and C
-       (make crossings, doc/crossings.rst)
+       (make crossings, datasheet)
