@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 OFF_CSTART = 3
 OFF_WIDTH = 16
 RTL = rtl/enkjit_timing.sv rtl/enkjit_count.sv
-LOGIC_SURROUNDINGS = benches/logic/enkjit_surround.sv
+LOGIC_SURROUNDINGS = benches/logic/enkjit_surround.sv model/enkjit_chain.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUT = build/layout/enkjit_lcchain.gds
 # the top bench's typical run folder, as make run and CI leave it
@@ -32,7 +32,7 @@ build/rtl/enkjit_off.vvp: benches/top/enkjit_cosim.sv $(RTL)
 	iverilog -g2012 -o $@ -s enkjit_cosim -Penkjit_cosim.CSTART=$(OFF_CSTART) \
 		-Penkjit_cosim.CEND=$$(($(OFF_CSTART) + $(OFF_WIDTH))) $^
 
-build/rtl/enkjit_model.vvp: model/enkjit_model.sv $(RTL)
+build/rtl/enkjit_model.vvp: model/enkjit_model.sv model/enkjit_chain.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s enkjit_model $^
 

@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rtl/enkjit_timing.sv", "rtl/enkjit_count.sv"]
-SURROUNDINGS = "benches/logic/enkjit_surround.sv"
+SURROUNDINGS = ["benches/logic/enkjit_surround.sv", "model/enkjit_chain.sv"]
 LOGIC_TOP = "enkjit_logic_tb"
 RESET_TOP = "enkjit_reset_tb"
 BENCHES = {LOGIC_TOP: "benches/logic/enkjit_logic_tb.sv", RESET_TOP: "benches/logic/enkjit_reset_tb.sv"}
@@ -64,7 +64,7 @@ class ResetResult:
 
 
 def sources(top, root=ROOT):
-    return [Path(root) / path for path in (SURROUNDINGS, BENCHES[top], *RTL)]
+    return [Path(root) / path for path in (*SURROUNDINGS, BENCHES[top], *RTL)]
 
 
 def build(folder, top, root=ROOT):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["model/enkjit_model.sv", "rtl/enkjit_timing.sv", "rtl/enkjit_count.sv"]
+SOURCES = ["model/enkjit_model.sv", "model/enkjit_chain.sv", "rtl/enkjit_timing.sv", "rtl/enkjit_count.sv"]
 GOOD = "10"
 
 

@@ -72,61 +72,14 @@ module enkjit_model;
         end
     end
 
-    // lc chain: an edge moves through the stages at 1/mu_bf stage per ns in fast mode and
-    // 1/mu_bs in slow mode, so a mode change in mid-stage takes effect at once
-    localparam int MAX_EDGES = 16;
-    real progress [0:MAX_EDGES-1];
-    reg  level [0:MAX_EDGES-1];
-    integer head, count, slot;
-    real last_ns_chain, rate, exit_ns;
-    reg  chain_in, last_in, slow, chain_exit, chain_out;
+    // lc chain
+    reg  chain_in, chain_out;
+    wire chain_exit;
 
     always @(clk) chain_in <= #(chain_in_ns) clk & enable;
     assign #(enter_ns) enter_logic = chain_in;
 
-    initial begin
-        head = 0;
-        count = 0;
-        last_in = 1'b0;
-        slow = 1'b0;
-        chain_exit = 1'b0;
-        last_ns_chain = 0.0;
-        #0;
-        forever begin
-            rate = slow ? 1.0 / mu_bs_ns : 1.0 / mu_bf_ns;
-            exit_ns = count > 0 ? (stages - progress[head]) / rate : 1.0e6;
-            if (exit_ns < 1.0e-5) exit_ns = 1.0e-5;
-            fork
-                @(chain_in);
-                @(ctrl_chain);
-                #(exit_ns);
-            join_any
-            disable fork;
-
-            for (slot = 0; slot < count; slot = slot + 1)
-                progress[(head + slot) % MAX_EDGES] += ($realtime - last_ns_chain) * rate;
-            last_ns_chain = $realtime;
-
-            while (count > 0 && progress[head] >= stages - 1.0e-4) begin
-                chain_exit = level[head];
-                head = (head + 1) % MAX_EDGES;
-                count = count - 1;
-            end
-
-            if (chain_in !== last_in) begin
-                if (count == MAX_EDGES) begin
-                    $display("model: too many edges in the chain");
-                    $fatal(1);
-                end
-                progress[(head + count) % MAX_EDGES] = 0.0;
-                level[(head + count) % MAX_EDGES] = chain_in;
-                count = count + 1;
-                last_in = chain_in;
-            end
-
-            slow = ctrl_chain;
-        end
-    end
+    enkjit_chain chain (.chain_in(chain_in), .ctrl_chain(ctrl_chain), .chain_exit(chain_exit));
 
     always @(chain_exit) chain_out <= #(chain_out_ns) chain_exit & enable;
     assign #(out_ns) out_logic = chain_out;
@@ -170,6 +123,8 @@ module enkjit_model;
         chain_out_ns   = real_arg("chain_out_ns=%f");
         mu_bf_ns       = real_arg("mu_bf_ns=%f");
         mu_bs_ns       = real_arg("mu_bs_ns=%f");
+        chain.mu_bf_ns = mu_bf_ns;
+        chain.mu_bs_ns = mu_bs_ns;
         // silent rings unless a noise density and seeds are given
         if (!$value$plusargs("ring_noise_ns=%f", ring_noise_ns)) ring_noise_ns = 0.0;
         if (!$value$plusargs("seed_e=%d", seed_e)) seed_e = 1;
@@ -182,6 +137,7 @@ module enkjit_model;
             $display("model: stages missing or out of range");
             $fatal(1);
         end
+        chain.stages = stages;
         if (!$value$plusargs("cstart=%d", cstart) || !$value$plusargs("cend=%d", cend)) begin
             $display("model: cstart and cend are needed");
             $fatal(1);

@@ -45,14 +45,14 @@ def test_reset_output_that_cannot_be_read_fails(cases, cut):
 
 def test_simulation_that_fails_to_run_is_an_error(tmp_path):
     if shutil.which("vvp") is None:
-        pytest.skip("Icarus Verilog is not installed")
+        pytest.fail("Icarus Verilog is not installed")
     with pytest.raises(logic.LogicError):
         logic.simulate(tmp_path / "missing.vvp", tmp_path / "missing.log")
 
 
 def test_benches_pass_on_the_rtl(tmp_path):
     if shutil.which("iverilog") is None:
-        pytest.skip("Icarus Verilog is not installed")
+        pytest.fail("Icarus Verilog is not installed")
     bench = logic.read_bench(logic.simulate(logic.build(tmp_path, logic.LOGIC_TOP), tmp_path / "logic.log"))
     reset = logic.read_reset(logic.simulate(logic.build(tmp_path, logic.RESET_TOP), tmp_path / "reset.log"))
     assert bench.errors == 0 and len(bench.cases) >= 14 and bench.rule_cycles > 300
@@ -61,8 +61,8 @@ def test_benches_pass_on_the_rtl(tmp_path):
 
 def test_planted_fault_is_counted(tmp_path):
     if shutil.which("iverilog") is None or shutil.which("patch") is None:
-        pytest.skip("Icarus Verilog or patch is not installed")
-    for path in [logic.SURROUNDINGS, *logic.BENCHES.values(), *logic.RTL]:
+        pytest.fail("Icarus Verilog or patch is not installed")
+    for path in [*logic.SURROUNDINGS, *logic.BENCHES.values(), *logic.RTL]:
         (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(logic.ROOT / path, tmp_path / path)
     patch = logic.ROOT / "tests/faults/rtl_dbug_clocks.patch"

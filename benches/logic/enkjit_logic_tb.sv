@@ -71,7 +71,14 @@ module enkjit_logic_tb;
 
     enkjit_tb_ring  ring_e (.run(run_e_ring), .tick(tick_e));
     enkjit_tb_ring  ring_o (.run(run_o_ring), .tick(tick_o));
-    enkjit_tb_chain chain  (.chain_in(chain_in), .ctrl_chain(ctrl_chain), .chain_exit(chain_exit));
+    enkjit_chain    chain  (.chain_in(chain_in), .ctrl_chain(ctrl_chain), .chain_exit(chain_exit));
+
+    // typical stage delays of the chain's block run
+    initial begin
+        chain.mu_bf_ns = 1.13378;
+        chain.mu_bs_ns = 5.64081;
+        chain.stages   = 6;
+    end
 
     enkjit_timing dut (
         .clk(clk_logic), .enable(enable), .enter(enter_pin), .out(out_pin),
