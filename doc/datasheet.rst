@@ -1052,6 +1052,11 @@ about a fifth from one CI run to the next. `make run` in a fresh clone with an e
 whole-circuit runs on the machine. The budgets are 40 min a run, 60 min of wall time and 340 min
 of CPU for CI, and 45 min for `make run` (pending top_cpu_time).
 
+The benches added since then cost, in their `signoff sim` runs: the model bench 6.7 min of CPU at
+tt (with the noise estimate, the sampler deck and the short stream, commit 14dc6b9) and 2.5 and
+2.4 min at slow_cold and fast_hot (commit bf07384), the flow bench 5.2 min (commit 610c138), and
+the logic bench 2 s.
+
 
 Design runs outside CI
 ----------------------
