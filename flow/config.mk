@@ -19,7 +19,7 @@ export PLACE_DENSITY = 0.55
 # Small trees: the default clkbuf_16 took most of the logic power on the tick trees.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 
-# the generated clocks of the prescalers come in with the tree (enkjit.sdc)
+# the generated clocks of the dividers come in with the tree (enkjit.sdc)
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
 export ENKJIT_SDC = $(DESIGN_DIR)/enkjit.sdc

@@ -23,7 +23,7 @@ create_clock -name out_early -period $clk_period -waveform {5.0 30.0} [get_ports
 set clk_group [get_clocks {clk enter_early out_early}]
 set tick_groups [list [get_clocks tick_e] [get_clocks tick_o]]
 
-# The late bound of enter and out, and the prescaler clocks, come in once the tree is built,
+# The late bound of enter and out, and the divider clocks, come in once the tree is built,
 # because the tree builder stops on two clocks at one pin and on a clock at a divider's output.
 # Each bound is its own clock, and the two never meet on one path.
 if { [info exists ::clock_tree_built] && $::clock_tree_built } {
@@ -33,16 +33,21 @@ if { [info exists ::clock_tree_built] && $::clock_tree_built } {
   set_clock_groups -physically_exclusive -group [get_clocks out_early] -group [get_clocks out_late]
   set clk_group [get_clocks {clk enter_* out_*}]
 
+  # Each tick is divided by four in a two-bit Johnson counter, whose inverted copy (divider_n)
+  # clocks the phases. divider_n[1] rises and falls one tick after divider_n[0], so the two are
+  # given their own tick edges.
   foreach path {e o} {
-    set divider {}
-    foreach cell [get_cells path_$path.phase*] {
-      if { [string match {*phase\[3\]*} [get_full_name $cell]] } {
-        set divider [get_pins -of_objects $cell -filter "direction == output"]
+    foreach {bit pattern edges} {0 {*divider_n\[0\]*} {5 9 13} 1 {*divider_n\[1\]*} {7 11 15}} {
+      set divider {}
+      foreach cell [get_cells path_$path.divider_n*] {
+        if { [string match $pattern [get_full_name $cell]] } {
+          set divider [get_pins -of_objects $cell -filter "direction == output"]
+        }
       }
+      create_generated_clock -name divider${bit}_$path -source [get_ports tick_$path] -edges $edges $divider
     }
-    create_generated_clock -name phase_$path -source [get_ports tick_$path] -divide_by 8 $divider
   }
-  set tick_groups [list [get_clocks {tick_e phase_e}] [get_clocks {tick_o phase_o}]]
+  set tick_groups [list [get_clocks {tick_e divider*_e}] [get_clocks {tick_o divider*_o}]]
 }
 
 # Every crossing between clk and a ring, and between the rings, holds its data steady by the
@@ -91,7 +96,25 @@ set_false_path -from [get_clocks clk] -to [get_pins -of_objects [get_cells mode_
 
 # acknowledge toggles only on a tick of a running ring, and the toggle always ends the run, so a
 # clear is never released from it.
-set_false_path -from [get_cells path_*.acknowledge*] -rise_to [all_registers -async_pins]
+set_false_path -from [get_cells path_*started*] -rise_to [all_registers -async_pins]
+
+# Each fall toggle feeds back to every fall toggle of its own path through ctrl_other. Only the
+# end target's phase ever toggles while the targets stand, so setup is not checked from one
+# phase to another.
+foreach path {e o} {
+  set falls [dict create]
+  foreach cell [get_cells path_$path.*ended*] {
+    regexp {phase\[([0-3])\]} [get_full_name $cell] -> phase
+    dict lappend falls $phase $cell
+  }
+  foreach from [dict keys $falls] {
+    foreach to [dict keys $falls] {
+      if { $from != $to } {
+        set_false_path -setup -from [dict get $falls $from] -to [dict get $falls $to]
+      }
+    }
+  }
+}
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

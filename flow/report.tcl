@@ -31,10 +31,12 @@ create_clock -name enter -period $clk_period [get_ports enter]
 create_clock -name out -period $clk_period -waveform {36.0 61.0} [get_ports out]
 foreach path {e o} {
   create_clock -name tick_$path -period $tick_period [get_ports tick_$path]
-  foreach cell [get_cells path_$path.phase*] {
-    if { [string match {*phase\[3\]*} [get_full_name $cell]] } {
-      set divider [get_pins -of_objects $cell -filter "direction == output"]
-      create_generated_clock -name phase_$path -source [get_ports tick_$path] -divide_by 8 $divider
+  foreach {bit pattern edges} {0 {*divider_n\[0\]*} {5 9 13} 1 {*divider_n\[1\]*} {7 11 15}} {
+    foreach cell [get_cells path_$path.divider_n*] {
+      if { [string match $pattern [get_full_name $cell]] } {
+        set divider [get_pins -of_objects $cell -filter "direction == output"]
+        create_generated_clock -name divider${bit}_$path -source [get_ports tick_$path] -edges $edges $divider
+      }
     }
   }
 }

@@ -16,7 +16,7 @@ module enkjit_count (
     output logic       fall_other
 );
 
-    // lower targets never fire, because the high count is read half a prescaler cycle late
+    // lower targets never fire, because a compare is registered four ticks ahead of its toggle
     localparam int FIRST_CODE = 5;
 
     logic acknowledge;
@@ -26,50 +26,20 @@ module enkjit_count (
     logic clear_n;
     assign clear_n = run | keep;
 
-    // johnson prescaler, eight states per cycle
-    logic [3:0] phase;
+    // Johnson divider, the only logic at the tick rate. The phase clocks and the count are taken
+    // from an inverted copy of it, so that the divider's own outputs keep two loads each.
+    logic [1:0] divider, divider_n;
 
     always_ff @(posedge tick or negedge clear_n)
-        if (!clear_n) phase <= 4'b0000;
-        else          phase <= {phase[2:0], ~phase[3]};
+        if (!clear_n) begin
+            divider   <= 2'b00;
+            divider_n <= 2'b11;
+        end else begin
+            divider   <= {divider[0], ~divider[1]};
+            divider_n <= {~divider[0], divider[1]};
+        end
 
-    function automatic logic phase_is(input logic [3:0] j, input logic [2:0] state);
-        case (state)
-            3'd0:    return ~j[3] & ~j[0];
-            3'd1:    return  j[0] & ~j[1];
-            3'd2:    return  j[1] & ~j[2];
-            3'd3:    return  j[2] & ~j[3];
-            3'd4:    return  j[3] &  j[0];
-            3'd5:    return ~j[0] &  j[1];
-            3'd6:    return ~j[1] &  j[2];
-            default: return ~j[2] &  j[3];
-        endcase
-    endfunction
-
-    function automatic logic [2:0] phase_index(input logic [3:0] j);
-        case (j)
-            4'b0001: return 3'd1;
-            4'b0011: return 3'd2;
-            4'b0111: return 3'd3;
-            4'b1111: return 3'd4;
-            4'b1110: return 3'd5;
-            4'b1100: return 3'd6;
-            4'b1000: return 3'd7;
-            default: return 3'd0;
-        endcase
-    endfunction
-
-    // high count, advanced as the prescaler wraps
-    logic [4:0] high;
-
-    always_ff @(negedge phase[3] or negedge clear_n)
-        if (!clear_n) high <= 5'd0;
-        else          high <= high + 5'd1;
-
-    // read only once the ring has stopped
-    assign count = {high, phase_index(phase)};
-
-    // targets
+    // targets as a phase and an edge of that phase
     logic [7:0] start_from, end_from;
     logic       start_valid, end_valid;
 
@@ -78,36 +48,72 @@ module enkjit_count (
     assign start_from  = target_start - 8'(FIRST_CODE);
     assign end_from    = target_end   - 8'(FIRST_CODE);
 
-    // high count compared half a prescaler cycle after it moved
+    // Phase p takes tick rises p + 1, p + 5 and so on: the falls of divider_n[0] and divider_n[1],
+    // then their rises. A clear raises the low copy bits, which clocks the rising phases once
+    // more, so the toggles take only registered flags, and every target has passed by then.
+    logic [5:0] edges [4];
+    logic [3:0] started, ended;
+
+    for (genvar p = 0; p < 4; p++) begin : phase
+        enkjit_phase #(.FALLING(p < 2)) counter (
+            .clock(divider_n[p % 2]), .clear_n(clear_n), .rst_n(rst_n),
+            .start_here(start_valid && start_from[1:0] == 2'(p)), .start_before(start_from[7:2]),
+            .end_here(end_valid && end_from[1:0] == 2'(p)), .end_before(end_from[7:2]),
+            .ctrl_other(ctrl_other), .edges(edges[p]), .started(started[p]), .ended(ended[p])
+        );
+    end
+
+    // read only once the ring has stopped
+    assign count = {edges[3], ~divider_n[1], divider_n[1] ^ divider_n[0]};
+
+    // one phase toggles for a given target, so the xors never glitch
+    assign acknowledge = ^started;
+    assign rise        = acknowledge;
+    assign fall_other  = ^ended;
+
+endmodule
+
+module enkjit_phase #(
+    parameter bit FALLING = 1'b0
+) (
+    input  logic       clock,
+    input  logic       clear_n,
+    input  logic       rst_n,
+    input  logic       start_here,
+    input  logic [5:0] start_before,
+    input  logic       end_here,
+    input  logic [5:0] end_before,
+    input  logic       ctrl_other,
+    output logic [5:0] edges,
+    output logic       started,
+    output logic       ended
+);
+
+    logic phase_clock;
+    assign phase_clock = FALLING ? ~clock : clock;
+
+    // compares one edge of the phase ahead
     logic start_armed, end_armed;
 
-    always_ff @(posedge phase[3] or negedge clear_n)
+    always_ff @(posedge phase_clock or negedge clear_n)
         if (!clear_n) begin
+            edges       <= 6'd0;
             start_armed <= 1'b0;
             end_armed   <= 1'b0;
         end else begin
-            start_armed <= start_valid & (high == start_from[7:3]);
-            end_armed   <= end_valid   & (high == end_from[7:3]);
-        end
-
-    // final phase select at the tick rate
-    logic start_hit, end_hit;
-
-    assign start_hit = start_armed & phase_is(phase, 3'(target_start - 8'd1));
-    assign end_hit   = end_armed   & phase_is(phase, 3'(target_end - 8'd1));
-
-    always_ff @(posedge tick or negedge rst_n)
-        if (!rst_n) begin
-            acknowledge <= 1'b0;
-            rise        <= 1'b0;
-        end else if (start_hit) begin
-            acknowledge <= ~acknowledge;
-            rise        <= ~rise;
+            edges       <= edges + 6'd1;
+            start_armed <= start_here & (edges == start_before);
+            end_armed   <= end_here & (edges == end_before);
         end
 
     // ctrl_other was raised about 40 ns earlier on the other ring and is steady here
-    always_ff @(posedge tick or negedge rst_n)
-        if (!rst_n)                      fall_other <= 1'b0;
-        else if (end_hit && ctrl_other)  fall_other <= ~fall_other;
+    always_ff @(posedge phase_clock or negedge rst_n)
+        if (!rst_n) begin
+            started <= 1'b0;
+            ended   <= 1'b0;
+        end else begin
+            if (start_armed)              started <= ~started;
+            if (end_armed && ctrl_other)  ended   <= ~ended;
+        end
 
 endmodule

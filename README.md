@@ -63,7 +63,7 @@ on the pending list (signoff/pending), which CI prints.
 | minority bits among 50 valid bits | 20 | 18 | 21 | at least 10 | extracted |
 | wake-up, enable to first bit_valid | 0.975 us | 0.975 us | 0.975 us | at most 1.5 us | extracted |
 | active current, analog blocks | 126.1 uA | 80.5 uA | 202.1 uA | at most 220 uA at tt | extracted |
-| logic power, rings running 55% of the time | 755.6 uW | | | none (stretch row) | routed logic |
+| logic power, rings running 55% of the time | 542.4 uW | | | none (stretch row) | routed logic |
 | power-down current | 7.98 nA | | | at most 100 nA at tt | schematic |
 | model gain, silent, two-point x | 6.50 (28.4% off) | 5.83 | 6.02 | within 15% at tt (unmet) | model |
 | window, code (cstart) | 3 codes, 2 | 4 codes, 2 | 3 codes, 2 | at least 3 codes (project) | model |
