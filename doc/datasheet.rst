@@ -266,9 +266,10 @@ model on block runs of the same corner; "schematic" is a block run on schematics
      - 0
      - model
 
-The power-down current at tt is 7.98 nA (off bench, schematic): 6.67 nA of the analog blocks at
-worst over enable held low (4.71 nA) and four phases of enable falling, each read 2 us after its drop, and
-1.31 nA of library leakage of the 624 cells of the synthesised logic. The limit is 100 nA.
+The power-down current at tt is 8.84 nA (off bench, schematic, on the logic of the divided
+tick): 6.67 nA of the analog blocks at worst over enable held low (4.71 nA) and four phases of
+enable falling, each read 2 us after its drop, and 2.17 nA of library leakage of the 825 cells of
+the synthesised logic. The limit is 100 nA.
 
 Mismatch samples at tt (five fixed seeds, each with its own block runs and tester code):
 

@@ -48,8 +48,9 @@ loads.
 
 The table is a summary of the datasheet (doc/datasheet.rst), which lists every figure with its
 source, the mismatch samples, the crossings and the design runs. Every figure here is from the CI
-run of commit 03eccbe in a clean clone (`.ci/run`, empty HOME, eight cores), except logic power,
-which is from a run of the flow bench (`signoff sim signoff/enkjit.toml flow`). "extracted" means
+run of commit 03eccbe in a clean clone (`.ci/run`, empty HOME, eight cores), except logic power
+and the power-down current, which are from runs of the flow and off benches (`signoff sim
+signoff/enkjit.toml flow` and `off`). "extracted" means
 the LC chain's extracted netlist with the other blocks on their schematics and the timing logic
 co-simulated in Icarus through d_cosim, and "routed logic" the timing logic through the stock
 OpenROAD flow on sky130hd with its extracted wiring. Every row that is not met or not built stands
@@ -64,7 +65,7 @@ on the pending list (signoff/pending), which CI prints.
 | wake-up, enable to first bit_valid | 0.975 us | 0.975 us | 0.975 us | at most 1.5 us | extracted |
 | active current, analog blocks | 126.1 uA | 80.5 uA | 202.1 uA | at most 220 uA at tt | extracted |
 | logic power, rings running 55% of the time | 542.4 uW | | | none (stretch row) | routed logic |
-| power-down current | 7.98 nA | | | at most 100 nA at tt | schematic |
+| power-down current | 8.84 nA | | | at most 100 nA at tt | schematic |
 | model gain, silent, two-point x | 6.50 (28.4% off) | 5.83 | 6.02 | within 15% at tt (unmet) | model |
 | window, code (cstart) | 3 codes, 2 | 4 codes, 2 | 3 codes, 2 | at least 3 codes (project) | model |
 | code drift, 1.62 V, 1.98 V, -20 C, 85 C | 0 cycles missed | 0 | 0 | 0 (project) | model |
