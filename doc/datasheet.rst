@@ -266,9 +266,9 @@ model on block runs of the same corner; "schematic" is a block run on schematics
      - 0
      - model
 
-The power-down current at tt is 8.07 nA (off bench, schematic, `signoff sim` at commit 610c138):
+The power-down current at tt is 8.84 nA (off bench, schematic, `signoff sim` at commit 06e041e):
 6.67 nA of the analog blocks at worst over enable held low (4.71 nA) and four phases of enable
-falling, each read 2 us after its drop, and 1.40 nA of library leakage of the 624 cells of the
+falling, each read 2 us after its drop, and 2.17 nA of library leakage of the 825 cells of the
 synthesised logic, from OpenSTA's power report with the logic in its power-down state. The limit
 is 100 nA.
 
@@ -462,7 +462,7 @@ test_en toggled, the chain's mode forced high during the wake-up, lost out edges
 dropped and raised at several clk phases. The reset test samples every output at each edge of
 clk, of the gated clock and of enable, and after every output change, with enable toggled.
 
-The flow bench (`signoff sim signoff/enkjit.toml flow`, commit 610c138) takes the RTL through the
+The flow bench (`signoff sim signoff/enkjit.toml flow`, commit 06e041e) takes the RTL through the
 stock OpenROAD flow on sky130hd. Its clocks are clk at 50 ns and each tick at 1.23 ns, the
 shortest counter period found anywhere (ff, 1.62 V, 85 C, low R and C, Crossings of the ranges),
 with a 5% derate. The slow library is ss_n40C_1v60 and the fast one ff_n40C_1v95. Logic power is
@@ -488,27 +488,36 @@ taken at tt with clk at 20 MHz and each ring running at its typical 1.61 ns for 
      - caught
      - logic simulation
    * - setup slack, slow and fast library
-     - -3.52 ns, +0.02 ns
-     - at least 0 (unmet)
+     - +0.036 ns, +0.904 ns
+     - at least 0
      - routed logic
    * - hold slack, slow and fast library
-     - 0.17 ns, 0.13 ns
+     - 0.174 ns, 0.122 ns
      - at least 0
+     - routed logic
+   * - tick to ctrl, routed, over the four phases of the divided tick
+     - 2.36 to 2.56 ns at tt, 5.05 to 5.79 ns at ss_n40C_1v60
+     -
      - routed logic
    * - detailed-route DRC and antenna violations
      - 0, 0
      - 0
      - routed logic
-   * - logic power at tt (clock trees 424 uW, flops 260 uW, gates 71 uW)
-     - 755.6 uW
+   * - logic power at tt
+     - 542.4 uW
      - stretch, no limit
      - routed logic
 
-The fault count is from `signoff run signoff/enkjit.toml --only faults` at commit 414a5fc. The
-setup miss is on the tick-rate phase select into the ctrl toggles. At ss_n40C_1v60 a flop through
-any two-input gate misses 1.23 ns, so that row waits for tick-rate logic that is a shift register
-only (doc/failures/flow-tick-select-slow-corner.rst). The logic draws about three times the power
-of the analog blocks (126.1 uA at 1.8 V, 227 uW), most of it in the clock trees of the two ticks.
+The fault count is from `signoff run signoff/enkjit.toml --only faults` at commit 414a5fc, and
+the same patch gives 837 errors on the logic of commit 06e041e. The only logic at the tick rate is
+a two-bit Johnson divider and its inverted copy; each of the four phases of the divided tick
+keeps its own count, compare and toggles, and ctrl's rise and fall are the xor of the phases'
+toggles (doc/failures/flow-tick-select-slow-corner.rst). The worst setup path is the divider's own
+loop. The delay from tick to ctrl in the routed netlist depends on the phase that the code falls
+on, and the co-simulation of the whole circuit does not carry it (its ctrl follows the tick by the
+fixed 0.3 ns of d_cosim), which the ctrl output stage in kit cells is to close (pending
+ctrl_stage). The logic draws more than twice the power of the analog blocks (126.1 uA at 1.8 V,
+227 uW), most of it in the clock trees of the two ticks.
 
 Entropy
 -------
@@ -1055,7 +1064,7 @@ of CPU for CI, and 45 min for `make run` (pending top_cpu_time).
 The benches added since then cost, in their `signoff sim` runs: the model bench 6.7 min of CPU at
 tt (with the noise estimate, the sampler deck and the short stream, commit 14dc6b9) and 2.5 and
 2.4 min at slow_cold and fast_hot (commit bf07384), the flow bench 5.2 min (commit 610c138), and
-the logic bench 2 s.
+the logic bench 2 s; the flow bench took 5.1 min on the logic of commit 06e041e.
 
 
 Design runs outside CI

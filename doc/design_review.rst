@@ -64,11 +64,11 @@ says so, and the case stands on the pending list.
      - The count-and-compare path at the tick rate is 2.4 to 2.9 ns at the slow libraries,
        against a tick period of 1.5 to 2.7 ns.
      - blocks setup_slack and dbug_window
-     - A Johnson prescaler carries the count. Only the final phase select and the ctrl flop run
-       at the tick rate.
+     - A two-bit Johnson divider is the only logic at the tick rate; each of the four phases of
+       the divided tick keeps its own count, compare and toggles.
      - the flow bench, rows setup_slack and hold_slack with the ticks at 1.23 ns, the shortest
-       found at the crossings; setup misses at the slow library on the tick-rate select (pending
-       enkjit:spec:setup_slack, doc/failures/flow-tick-select-slow-corner.rst)
+       found at the crossings; the prescaler did not close at the slow library, and the tick-rate
+       logic is now a two-bit divider only (doc/failures/flow-tick-select-slow-corner.rst)
    * - 7
      - Two adjacent ring taps are both high or both low for about 240 ps of each period, where
        the offset decides or nothing does.

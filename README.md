@@ -64,8 +64,8 @@ list (signoff/pending), which CI prints.
 | minority bits among 50 valid bits | 20 | 18 | 21 | at least 10 | extracted |
 | wake-up, enable to first bit_valid | 0.975 us | 0.975 us | 0.975 us | at most 1.5 us | extracted |
 | active current, analog blocks | 126.1 uA | 80.5 uA | 202.1 uA | at most 220 uA at tt | extracted |
-| logic power, rings running 55% of the time | 755.6 uW | | | none (stretch row) | routed logic |
-| power-down current | 8.07 nA | | | at most 100 nA at tt | schematic |
+| logic power, rings running 55% of the time | 542.4 uW | | | none (stretch row) | routed logic |
+| power-down current | 8.84 nA | | | at most 100 nA at tt | schematic |
 | model gain, silent, two-point x | 6.50 (28.4% off) | 5.83 | 6.02 | within 15% at tt (unmet) | model |
 | model gain against the gain equation, worst of a = 0 and ring jitter | 0.64% | 0.16% | 0.44% | within 5% | model |
 | Markov min-entropy per bit, 10^5 bits (same sampling with no jitter) | 0.304 (0.274) | 0.847 (0.848) | 0.289 (0.138) | none (reported) | model |
