@@ -4,9 +4,9 @@ current_design enkjit_timing
 set clk_period 50.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# The ticks are timed at the shortest counter period of the range, crossings included (ring
-# block run at ff, 1.62 V, 85 C, low R and C in doc/crossings.rst), because the ring is fastest
-# where the logic is not slowest and the two are not otherwise tied.
+# The ticks are timed at the shortest counter period of the range, crossings included (the
+# ring's block run at ff, 1.62 V, 85 C, low R and C in the datasheet), because the ring is
+# fastest where the logic is not slowest and the two are not otherwise tied.
 set tick_period 1.23
 create_clock -name tick_e -period $tick_period [get_ports tick_e]
 create_clock -name tick_o -period $tick_period [get_ports tick_o]
@@ -15,9 +15,9 @@ create_clock -name tick_o -period $tick_period [get_ports tick_o]
 # and clk by one kit inverter of the same node, so enter is taken as clk's edge or 1 ns later.
 create_clock -name enter_early -period $clk_period [get_ports enter]
 
-# The exit capture is clocked by out, which rises 5 ns (fast flight, ff, 1.62 V, 85 C, in
-# doc/crossings.rst) to 43 ns after clk, the latest being 7 ns before the next clk edge as the
-# plan's timing budget sets it.
+# The exit capture is clocked by out, which rises 5 ns (the fast flight at ff, 1.62 V, 85 C in
+# the datasheet) to 43 ns after clk, the latest being 7 ns before the next clk edge as the
+# timing budget sets it.
 create_clock -name out_early -period $clk_period -waveform {5.0 30.0} [get_ports out]
 
 set clk_group [get_clocks {clk enter_early out_early}]

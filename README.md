@@ -30,8 +30,8 @@ chain's own switch-gate node as the edge enters the first stage and as it leaves
               v                 |  v             v               v
  +------------------------------------------------------------------+
  | timing generator (SystemVerilog on sky130_fd_sc_hd, d_cosim)     |
- | period measurement, parity, even/odd counters on Johnson         |
- | prescalers, ctrl, dbug, reset synchroniser, warm-up, bit         |
+ | period measurement, parity, even/odd counters on ticks divided   |
+ | by four, ctrl, dbug, reset synchroniser, warm-up, bit            |
  +------------------------------------------------------------------+
    run_e | ^ tick_e    run_o | ^ tick_o        ^ cstart, cend, test_en
          v |                 v |               v bit, bit_valid, dbug[1:0]
@@ -70,8 +70,8 @@ list (signoff/pending), which CI prints.
 | model gain against the gain equation, worst of a = 0 and ring jitter | 0.64% | 0.16% | 0.44% | within 5% | model |
 | Markov min-entropy per bit, 10^5 bits (same sampling with no jitter) | 0.304 (0.274) | 0.847 (0.848) | 0.289 (0.138) | none (reported) | model |
 | logic bench errors, unknown outputs after reset | 0, 0 | | | 0, 0 | logic simulation |
-| setup slack, slow and fast library, ticks at 1.23 ns | -3.52 ns, +0.02 ns | | | at least 0 (unmet) | routed logic |
-| hold slack; route violations | 0.13 ns; 0 | | | at least 0; 0 | routed logic |
+| setup slack, slow and fast library, ticks at 1.23 ns | +0.036 ns, +0.904 ns | | | at least 0 | routed logic |
+| hold slack; route violations | 0.122 ns; 0 | | | at least 0; 0 | routed logic |
 | window, code (cstart) | 3 codes, 2 | 4 codes, 2 | 3 codes, 2 | at least 3 codes (project) | model |
 | code drift, 1.62 V, 1.98 V, -20 C, 85 C | 0 cycles missed | 0 | 0 | 0 (project) | model |
 | LC chain x (lcchain configuration) | 4.69 | 4.45 | 3.38 | at least 3.0 (project) | extracted |
