@@ -4,7 +4,7 @@ Design review
 The plan of enkjit was reviewed before design work by reviewers who had only the requirements
 and the plan. They worked concrete cases through it by hand, from the kit's Liberty and models
 and from the simulator's sources, and reported only faults that they could show. Rows 1 to 19
-carry the review's findings of those numbers. Rows P1 to P4 were found in the project's own runs.
+carry the review's findings of those numbers. Rows P1 to P6 were found in the project's own runs.
 Rows 20 to 30 carry the findings on revision 3 of the plan. Each row keeps the failing case, its
 severity, the fix, and the test or run that covers it. Where nothing covers a case yet, the row
 says so, and the case stands on the pending list.
@@ -197,6 +197,21 @@ says so, and the case stands on the pending list.
      - A transmission gate of 1.5 um devices.
      - wake bench (benches/design.toml cntring_wake) and row wakeup at every corner
        (doc/failures/cntring-wake-switch.rst)
+   * - P5
+     - The counter's tick-rate phase select and toggles missed setup by 3.52 ns at ss_n40C_1v60
+       with the ticks at 1.23 ns, and at that library a flop through any two-input gate misses.
+     - blocks setup_slack
+     - A two-bit divider is the only tick-rate logic; each quarter-rate phase keeps its own count,
+       compare and toggles, xored into ctrl.
+     - the flow bench, rows setup_slack and hold_slack; the logic bench; the model's reports equal
+       before and after (doc/failures/flow-tick-select-slow-corner.rst)
+   * - P6
+     - In the routed logic ctrl follows its tick by 2.36 to 2.56 ns at tt and 5.05 to 5.79 ns at
+       ss_n40C_1v60, by the code's phase of the divided tick, where the whole-circuit run gives
+       d_cosim's fixed 0.3 ns.
+     - costs window and code-drift margin on silicon
+     - The ctrl output stage in kit cells, clocked by the analog ticks; not built yet.
+     - not covered yet (pending ctrl_stage)
    * - 20
      - The gain follows where ctrl lands on the chain's latency staircase, not x.
      - blocks jitter_gain on some dies, and model_match
