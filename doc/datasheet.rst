@@ -1064,7 +1064,10 @@ of CPU for CI, and 45 min for `make run` (pending top_cpu_time).
 The benches added since then cost, in their `signoff sim` runs: the model bench 6.7 min of CPU at
 tt (with the noise estimate, the sampler deck and the short stream, commit 14dc6b9) and 2.5 and
 2.4 min at slow_cold and fast_hot (commit bf07384), the flow bench 5.2 min (commit 610c138), and
-the logic bench 2 s; the flow bench took 5.1 min on the logic of commit 06e041e.
+the logic bench 2 s; the flow bench took 5.1 min on the logic of commit 06e041e. The CI run of
+commit b38ec32, with these benches and one other whole-circuit run on the machine for its first
+45 min, took 71.9 min of wall time and 486.3 min of CPU, its top runs 50.3 to 54.7 min each and
+its model bench 5.7 min at tt, with the same figures as the `signoff sim` runs above.
 
 
 Design runs outside CI
