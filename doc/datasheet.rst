@@ -697,7 +697,7 @@ Every bias start stays under 500 ns and every fast ring above 300 MHz.
 LC chain
 ~~~~~~~~
 
-The extracted chain in its own bench (benches/lcchain.sp, 2.5 uA lines), one corner each.
+The extracted chain in its own bench (benches/lcchain/chain.sp before its sweep of switch times, with x from ten switch times from 0.1 to 0.7 of the flight; 2.5 uA lines), one corner each.
 
 .. list-table::
    :header-rows: 1

@@ -15,8 +15,15 @@ CHAIN_FIGURES = ["clk_in_s", "chain_in_s", "chain_out_s", "out_s", "core_fast_s"
                  "core_first_s", "ctrl_second_s", "core_second_s", "enter_s", "mode_s", "ctrl_a_mode_s"]
 
 
+SWEEP_FIGURES = ["chain_x", "chain_linearity_pct", "chain_flight_ns"]
+# x at this step is within 0.01% of the chain configuration's 20 ps (tt, drawn chain)
+SWEEP_STEP = "50p"
+DECKS = {"chain": "benches/lcchain/top.cir", "ring": "benches/top/ring.cir",
+         "fastring": "benches/top/fastring.cir"}
+
+
 def deck(name, vdd, temp=None, ctrl_at=None):
-    body = (ROOT / "benches/top" / f"{name}.cir").read_text()
+    body = (ROOT / DECKS[name]).read_text()
     if ctrl_at:
         for key, fraction in zip(("first_at", "second_at"), ctrl_at):
             body, count = re.subn(rf"(?m)^set {key} = \S+$", f"set {key} = {fraction:.6f}", body)
@@ -28,9 +35,26 @@ def deck(name, vdd, temp=None, ctrl_at=None):
     return "\n".join([*lines, body, ".end", ""])
 
 
+def sweep_deck(vdd, temp=None, max_step=SWEEP_STEP):
+    """The chain configuration's own deck, whose least-squares slope is the chain's x."""
+    text, count = re.subn(r"(?m)^set max_step = \S+$", f"set max_step = {max_step}",
+                          (ROOT / "benches/lcchain/chain.sp").read_text())
+    if count != 1:
+        raise spice.SimulationError("the chain's sweep deck has no single max_step line")
+    title, *body = text.splitlines()
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    lines = [title, *spice.header_lines(), f".param vdd={vdd}"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    return "\n".join([*lines, *body, ".end", ""])
+
+
 def run_chain_and_ring(vdd, folder, temp=None):
     folder = Path(folder)
     chain = spice.run(deck("chain", vdd, temp), folder / "chain", "chain", expect=CHAIN_FIGURES)
+    sweep = spice.run(sweep_deck(vdd, temp), folder / "sweep", "sweep", expect=SWEEP_FIGURES)
+    chain.update(sweep)
     ring = spice.run(deck("ring", vdd, temp), folder / "ring", "ring",
                      expect=["ring_start_s", "ring_start_first_s", "tc_s"])
     return chain, ring
@@ -57,21 +81,27 @@ def run_all(vdd, folder):
     return chain, ring, fast
 
 
-def chain_timing(chain, ring):
+def two_point_x(chain):
+    """x from the slope between the two mid-flight runs of a chain block run."""
+    return 1.0 + (chain["core_first_s"] - chain["core_second_s"]) / (chain["ctrl_second_s"] - chain["ctrl_first_s"])
+
+
+def chain_timing(chain, ring, x=None):
     """Model delays from the block runs, and the chain's x.
 
-    x is taken from the slope of the chain's latency against the ctrl time in mid-flight,
-    which is what the gain sees, and the ctrl delay inside the chain from where that line
-    meets the stage model.
+    x is the chain configuration's own figure, one minus the least-squares slope of the latency
+    against the switch time over 0.15 to 0.85 of the flight. The ctrl delay inside the chain is
+    where lines of that slope through the two mid-flight runs meet the stage model. A given x
+    takes its place, as for the local slope around a code's switch time.
     """
-    slope = (chain["core_first_s"] - chain["core_second_s"]) / (chain["ctrl_second_s"] - chain["ctrl_first_s"])
-    x = 1.0 + slope
+    if x is None:
+        x = chain["chain_x"]
     if not 1.0 < x < 50.0:
-        raise spice.SimulationError(f"chain x of {x:.3f} from the mid-flight runs is not physical")
+        raise spice.SimulationError(f"chain x of {x:.3f} is not physical")
     mu_bf = chain["core_fast_s"] / STAGES
     mu_bs = x * mu_bf
-    switch = (STAGES * mu_bs - chain["core_first_s"]) / (x - 1.0)
-    ctrl_delay = switch - chain["ctrl_first_s"]
+    ctrl_delay = sum((STAGES * mu_bs - chain[f"core_{run}_s"]) / (x - 1.0) - chain[f"ctrl_{run}_s"]
+                     for run in ("first", "second")) / 2
     ns = 1e9
     timing = model.Timing(
         clk_in_ns=chain["clk_in_s"] * ns,

@@ -40,11 +40,20 @@ def main():
     model.write_edges(edges_path, top.ENABLE_AT * 1e9, edges * 1e9)
     vvp = model.build(folder / "model")
 
-    window = top.sweep(vvp, timing_at(*SET_AT, folder), edges_path, folder / "model")
+    timing_set = timing_at(*SET_AT, folder)
+    window = top.sweep(vvp, timing_set, edges_path, folder / "model")
     figures = {"cstart": window.cstart, "cend": window.cend, "window_codes": len(window.codes)}
+    report = model.run(vvp, timing_set, edges_path, window.cstart, window.cend, folder / "model")
+    count_set = max(report.ticks) + window.cstart
+
+    # ctrl after a supply step that follows the measurement: the counts stay, the ring's period moves
+    shift = 0.0
     total = 0
     for vdd, temp in CONDITIONS:
         timing = timing_at(vdd, temp, folder)
+        if temp == SET_AT[1]:
+            # ticks times ns per volt is ps per mV
+            shift = max(shift, count_set * abs(timing.tc_e_ns - timing_set.tc_e_ns) / abs(vdd - SET_AT[0]))
         report = model.run(vvp, timing, edges_path, window.cstart, window.cend, folder / "model")
         count = misses(report)
         total += count
@@ -52,6 +61,10 @@ def main():
         figures[f"ticks_e_{label(vdd, temp)}"] = report.ticks[0]
         figures[f"ticks_o_{label(vdd, temp)}"] = report.ticks[1]
     figures["misses"] = total
+    if shift <= 0.0:
+        raise model.ModelError("the ring's period does not move with the supply; no shift per mV")
+    figures["ctrl_shift_ps_per_mv"] = shift
+    figures["supply_step_mv"] = len(window.codes) * timing_set.tc_e_ns * 1e3 / 2 / shift
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -290,7 +290,7 @@ def main(argv=None):
     # the chain's slope just around this code's switch time, printed beside the model's x
     delta = switch_delta(report, timing)
     local = blocks.local_chain(vdd, folder, chain, delta)
-    timing_local, x_local = blocks.chain_timing(local, ring)
+    timing_local, x_local = blocks.chain_timing(local, ring, blocks.two_point_x(local))
     gain_model_local = model_gain(model.run(vvp, timing_local, edges_path, window.cstart,
                                             window.cend, folder / "model_local"))
 

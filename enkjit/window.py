@@ -16,6 +16,7 @@ PERIOD_NS = top.PERIOD * 1e9
 def timing_of(folder):
     folder = Path(folder)
     chain = spice.parse_figures((folder / "chain" / "chain.log").read_text())
+    chain.update(spice.parse_figures((folder / "sweep" / "sweep.log").read_text()))
     ring = spice.parse_figures((folder / "ring" / "ring.log").read_text())
     return blocks.chain_timing(chain, ring)[0], ring["tc_s"]
 

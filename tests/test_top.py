@@ -102,3 +102,37 @@ def test_chain_deck_takes_the_local_ctrl_times(signoff_files):
 def test_local_chain_refuses_a_switch_outside_the_flight(signoff_files, tmp_path):
     with pytest.raises(spice.SimulationError):
         blocks.local_chain(1.8, tmp_path, {"core_fast_s": 7e-9}, 7.5e-9)
+
+
+def test_sweep_deck_sets_its_step_and_ends_once(signoff_files):
+    deck = blocks.sweep_deck(1.8, temp=85)
+    assert "set max_step = 50p" in deck and ".temp 85" in deck
+    assert deck.lower().count("\n.end\n") == 1
+    assert "set max_step = 20p" in blocks.sweep_deck(1.8, max_step="20p")
+
+
+def chain_runs(x):
+    mu_bf = 1.2e-9
+    ctrl_delay = 0.4e-9
+    runs = {"core_fast_s": 6 * mu_bf, "clk_in_s": 0.1e-9, "chain_in_s": 0.2e-9, "chain_out_s": 0.3e-9,
+            "out_s": 0.1e-9, "enter_s": 0.1e-9, "mode_s": 0.1e-9, "ctrl_a_mode_s": 0.2e-9, "chain_x": x}
+    for run, ctrl in (("first", 2.0e-9), ("second", 4.0e-9)):
+        runs[f"ctrl_{run}_s"] = ctrl
+        runs[f"core_{run}_s"] = 6 * x * mu_bf - (x - 1) * (ctrl + ctrl_delay)
+    return runs, ctrl_delay
+
+
+def test_chain_timing_takes_the_sweeps_x_and_the_ctrl_delay_of_the_runs():
+    runs, ctrl_delay = chain_runs(4.5)
+    timing, x = blocks.chain_timing(runs, {"ring_start_s": 1e-9, "tc_s": 1.6e-9})
+    assert x == 4.5
+    assert timing.mu_bs_ns == pytest.approx(4.5 * 1.2)
+    assert timing.ctrl_ns == pytest.approx((blocks.COSIM_DELAY + ctrl_delay) * 1e9)
+    assert blocks.two_point_x(runs) == pytest.approx(4.5)
+
+
+def test_chain_timing_refuses_an_x_that_is_not_physical():
+    runs, _ = chain_runs(4.5)
+    runs["chain_x"] = 0.8
+    with pytest.raises(spice.SimulationError):
+        blocks.chain_timing(runs, {"ring_start_s": 1e-9, "tc_s": 1.6e-9})

@@ -126,7 +126,7 @@ echo "stages = $&stages"
 echo "lf_ns = $&lf_ns"
 echo "ls_ns = $&ls_ns"
 echo "fixed_ns = $&fixed_ns"
-echo "x = $&x"
+echo "x_steady = $&x"
 echo "mu_bf_ps = $&mu_bf_ps"
 echo "mu_bs_ps = $&mu_bs_ps"
 echo "chain_ua = $&chain_ua"
