@@ -215,9 +215,11 @@ says so, and the case stands on the pending list.
    * - 20
      - The gain follows where ctrl lands on the chain's latency staircase, not x.
      - blocks jitter_gain on some dies, and model_match
-     - The linear chain of revision 3; not built yet.
+     - The linear chain of revision 3; not built yet. x has one definition, the least-squares
+       slope of the chain configuration's sweep of switch times, which the model takes.
      - rows jitter_gain and jitter_gain_mismatch over the corners and samples, and model_match
-       (pending); the chain linearity row is not built yet (pending lcchain_linearity)
+       (pending); rows chain_linearity and chain_linearity_mismatch of the chain's configuration
+       (pending)
    * - 21
      - A fixed fall width fails at a crossing, and can leave ctrl high.
      - blocks dbug_window and function at ff, 1.98 V, 85 C, high R and C
@@ -242,10 +244,12 @@ says so, and the case stands on the pending list.
      - ctrl follows the supply after the measurement, and the measurement had no bound.
      - costs margin; an unbounded wake-up
      - At most three rounds (ROUNDS in rtl/enkjit_timing.sv); the last round's counts stand when
-       the rounds still disagree. The drift bench's shift of ctrl per mV is not built yet.
+       the rounds still disagree. The counter ring's period grows faster than its swing with the
+       supply, and the cause is in the ring's stage, not the bias cell
+       (doc/failures/cntring-supply-sensitivity.rst); not fixed yet.
      - row wakeup at every corner and sample; the logic bench's cases of rounds that never agree,
-       agree late and differ by one and two ticks (row logic_bench); the drift bench's supply
-       figures are not built yet (pending drift_supply_step)
+       agree late and differ by one and two ticks (row logic_bench); the drift bench's
+       ctrl_shift_ps_per_mv and supply_step_mv (datasheet, Code drift; pending drift_supply_step)
    * - 25
      - A whole-circuit corner run cost 60 to 87 min of CPU.
      - CI near its 120 min hard limit
@@ -264,7 +268,7 @@ says so, and the case stands on the pending list.
      - A slow ramp on the switch gates does not spread the switching.
      - would leave the linearity row unmet
      - With the linear chain; not built yet.
-     - not covered yet (pending lcchain_linearity)
+     - rows chain_linearity and chain_linearity_mismatch (pending)
    * - 28
      - No single F keeps both fall margins on the slow side of the range.
      - blocks fall_before_entry and the window at the crossing

@@ -6,7 +6,7 @@ The local slope between neighbouring points ran from 1.45 to 5.68, with a period
 It is low while a rising stage (p source) is switching and high while a falling stage (n source) is switching.
 Its mean over the flight (0.9 to 6.4 ns after the edge enters) is 3.72, so x = 4.72, while the chain block run's two points at 0.3 and 0.6 of the flight give x = 4.98 on the same netlist.
 The slope that a 20 ps jitter sees is the local one at the tester's ctrl time, so the transistor gain depends on where in the ripple the chosen code lands, and a model that takes x from two fixed points can differ from the transistors by about the size of the ripple.
-The stage has not been changed for it yet. The chain's own bench takes x as the least-squares slope over ten switch times from 0.1 to 0.7 of the flight, which averages about two ripple periods.
+The stage has not been changed for it yet. The chain's own bench (benches/lcchain/chain.sp) now sweeps the switch time every 100 ps in one transient, takes x as one minus the least-squares slope over 0.15 to 0.85 of the flight, and prints the largest deviation of a 100 ps span from that slope (row chain_linearity).
 
 Sweeps of the present chain
 ---------------------------
@@ -48,6 +48,32 @@ Three changes were tried on scratch copies of the extracted netlist at tt, and n
 The cause is not settled yet.
 The runs point at a part of each transition that the previous stage's edge times rather than the stage's own sources, which is longer on the p side than on the n side.
 
+The sweep of the chain's bench
+-----------------------------
+
+On the extracted chain at tt with 2.5 uA lines, the chain's bench reads x = 4.82 and spans from -7.25 to -1.21 against a mean slope of -3.82, a deviation of 90%.
+The stage outputs of a fast edge on the same netlist cross half supply at 1.33, 2.75, 4.13, 5.31, 6.71 and 7.43 ns after the clk edge, and each falling (n source) output begins to move about 1.15 ns before it crosses.
+The steep spans (-5 to -7, mode rising 2.8 to 3.9 and 5.3 to 6.4 ns after the clk edge) lie about 0.15 ns ahead of the windows in which stages 3 and 5 fall from their start to half supply (3.0 to 4.1 and 5.5 to 6.7 ns), and the shallow ones (-1.2 to -2.4) lie over the rises of stages 2 and 4.
+
+Where the staircase comes from
+------------------------------
+
+The waveforms and a set of scratch runs on the linearity deck (tt, schematic with the drawn chain's wiring as capacitors, where the deviation is 63%) split the ripple into three parts.
+
+* The n switches (gate ctrlb) are cut 0.26 ns before the p switches (gate mode). Driving both from one ideal mode edge lowers the deviation to 55%.
+* A series switch between a source and the input pair cuts its current at a gate level that depends on the voltage of up_k or dn_k, and that voltage moves through each transition: up_k falls from vdd to about 1.3 V as the charge it held at the rail dumps into the output, and dn_k rises from 0 to 0.9 V. Ideal switches that act at once bring the deviation to 34 to 40%, and switches moved to the rail side of the sources bring it to 28 to 37%.
+* With ideal, simultaneous switches and exactly proportional sources, 34% remains, and removing the wiring on up_k and dn_k does not change it. Switching one stage's sources alone shows that a stage's latency reacts to its switch most steeply at the very start of its transition, while its input transistor is only partly on. In that regime the input transistor, whose gate is the previous stage's slow edge, sets the current, so part of every transition is timed by the stage before and by the charge on the internal nodes, and no switched source times it.
+
+So the staircase is the stage's own: a current-starved inverter fed by a slow edge does not ramp at I/C over the part of its swing that times the next stage.
+The switch skew and the switches' cut level add to it and can be removed, but the remaining part needs a stage whose timed swing is set by its sources alone.
+
+Linear chain candidates tried
+-----------------------------
+
+Each candidate was a scratch cell on the schematic with the drawn chain's wiring as capacitors, measured on the chain's bench (flight, x and the largest 100 ps span deviation against the 15% limit). None is in the cell.
+
+* Switches moved to the rail side of the sources, the mode and ctrlb inverters four and two times larger, slow sources of l = 1.6 and fast sources widened to bring x back: 42.6% at tt (x 4.68, spans -5.25 to -2.62, flight 7.27 ns), 110% at slow_cold with x at 3.04, and at fast_hot a flight of 11.26 ns and a slow latency long enough that out no longer passed the 20 MHz clock. The longer slow sources no longer track the l = 1 diodes over the corners. With a slower flight the same change gave 27.8%, but x L_f then leaves its budget.
+* A minimum restoring inverter after each starved stage, with the stage stacked cascode, input and sources so that the sources' own nodes never reach the output, and new cascode lines: the staircase became a sawtooth of one stage period, about -8 just after each stage starts and -1.3 at its end, so 109.5%, 87.6% and 119.7% at tt, slow_cold and fast_hot and 99 to 123% on five samples at tt (x 4.98, 4.39, 5.43). The restoring inverters with the old stack gave 66% and a three-inverter restore 123%.
 What the whole circuit shows, and a next step not yet tried
 ------------------------------------------------------------
 
