@@ -59,7 +59,7 @@ set flight = $&flight
 
 * run 2: switch times from 0.08 to 0.92 of the flight, 100 ps apart, or a whole fraction of that where
 * the flight is too short for 50 of them from 0.15 to 0.85
-let reach = ceil(100e-12 / (0.7 * flight / 54))
+let reach = ceil(100e-12 / (0.7 * flight / 51))
 let spacing = 100e-12 / reach
 let first = 510e-9 + lead + 0.08 * flight - offset
 let edges = floor(0.84 * flight / spacing) + 1
