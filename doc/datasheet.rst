@@ -88,10 +88,12 @@ warm-up.
 Figures
 -------
 
-Every figure in this section is from the CI run of commit 03eccbe: `.ci/run` in a clean clone with an
-empty HOME, 87.7 min of wall time on eight cores. The CI runs of commits d890547 and 71592be read
-the same figures in every row of the specification. "extracted" is the whole circuit with the LC
-chain's extracted netlist and the other blocks on their schematics; "model" is the real-number
+Every figure in this section is from the CI run of commit a17730d: `.ci/run` in a clean clone with
+an empty HOME on eight cores. Its transistor figures at the three corners are those of the CI runs
+of 03eccbe, d890547 and 71592be. The model's x now comes from the chain's sweep of switch times, so
+the model figures, and the tester's code on mismatch samples 1 and 2, differ from those runs.
+"extracted" is the whole circuit with the LC chain's extracted netlist and the other blocks on their
+schematics; "model" is the real-number
 model on block runs of the same corner; "schematic" is a block run on schematics.
 
 .. list-table::
@@ -163,16 +165,16 @@ model on block runs of the same corner; "schematic" is a block run on schematics
      - 4.95, -4.15
      - 
      - extracted
-   * - model_gain (silent, two-point x)
-     - 6.50
-     - 5.83
-     - 6.02
+   * - model_gain (silent, x from the chain's sweep)
+     - 6.25
+     - 5.73
+     - 5.53
      - 
      - model
    * - model_error_pct
-     - 28.4
-     - 12.8
-     - 9.7
+     - 23.6
+     - 14.3
+     - 17.0
      - at most 15 at tt
      - model and extracted
    * - model_gain_local (chain's slope at the code)
@@ -181,10 +183,10 @@ model on block runs of the same corner; "schematic" is a block run on schematics
      - 5.43
      - 
      - model
-   * - x (chain, 0.3 and 0.6 of the flight)
-     - 4.98
-     - 4.51
-     - 4.64
+   * - x (chain's sweep, 0.15 to 0.85 of the flight, 2.5 uA lines)
+     - 4.80
+     - 4.44
+     - 4.30
      - 3.0 or more
      - extracted
    * - x_local (chain at the code)
@@ -284,8 +286,8 @@ Mismatch samples at tt (five fixed seeds, each with its own block runs and teste
      - sample 4
      - sample 5
    * - gain
-     - 5.38
-     - 8.90
+     - 6.87
+     - 7.74
      - 5.07
      - 10.67
      - 3.09
@@ -296,8 +298,8 @@ Mismatch samples at tt (five fixed seeds, each with its own block runs and teste
      - 0
      - 0
    * - minority_bits
-     - 18
-     - 22
+     - 21
+     - 14
      - 18
      - 18
      - 23
@@ -308,32 +310,38 @@ Mismatch samples at tt (five fixed seeds, each with its own block runs and teste
      - 0.975
      - 0.975
    * - ctrl_rms_ps
-     - 2.53
-     - 2.61
+     - 2.90
+     - 2.80
      - 2.70
      - 2.83
      - 2.68
    * - ctrl_history
-     - 0.0071
-     - 0.0066
+     - 0.0051
+     - 0.0046
      - 0.0064
      - 0.0065
      - 0.0076
    * - parity_skew_ps
-     - 906
-     - -421
+     - 805
+     - -282
      - -703
      - 185
      - -163
-   * - model_gain, two-point x
-     - 6.73
-     - 6.88
-     - 6.16
-     - 6.23
-     - 6.76
+   * - model_gain, x from the chain's sweep
+     - 7.16
+     - 5.88
+     - 6.18
+     - 6.01
+     - 6.45
+   * - x, chain's sweep
+     - 5.43
+     - 4.54
+     - 4.75
+     - 4.64
+     - 4.94
    * - x_local
-     - 6.65
-     - 2.59
+     - 2.84
+     - 7.61
      - 6.56
      - 2.42
      - 3.12
@@ -344,20 +352,20 @@ Mismatch samples at tt (five fixed seeds, each with its own block runs and teste
      - 1.572
      - 1.609
    * - window_codes
-     - 4
      - 3
+     - 4
      - 4
      - 3
      - 3
    * - cstart
-     - 2
      - 3
+     - 2
      - 2
      - 3
      - 2
    * - switch_fraction
+     - 0.62
      - 0.35
-     - 0.59
      - 0.43
      - 0.58
      - 0.53
@@ -368,8 +376,8 @@ Mismatch samples at tt (five fixed seeds, each with its own block runs and teste
      - 530
      - 552
    * - fall_after_exit_ns, fall_before_entry_ns
-     - 13.6, 20.7
-     - 13.6, 14.1
+     - 20.1, 18.8
+     - 6.8, 16.2
      - 14.0, 19.1
      - 22.1, 13.2
      - 13.5, 18.9
@@ -385,6 +393,96 @@ Mismatch samples at tt (five fixed seeds, each with its own block runs and teste
      - 54.3, 144.9
      - 56.7, 194.0
      - 54.8, 157.5
+
+LC chain linearity
+~~~~~~~~~~~~~~~~~~
+
+The chain's own bench (benches/lcchain/chain.sp, the extracted chain with 2.5 uA lines, CI run of
+commit a17730d; the spacing halves where the fast flight is below 7.3 ns) sweeps the mode's switch
+time every 100 ps over one transient and takes x as one minus the least-squares slope of the latency
+over switch times from 0.15 to 0.85 of the fast flight. The linearity is the largest deviation of
+the slope over any 100 ps span from that mean slope. The model, the top bench and the drift bench
+take x from the same deck at their own corner, with a 50 ps maximum step in place of 20 ps (the top
+bench's sweeps of the same CI run read x of 4.80, 4.44 and 4.30 at the corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - chain_x
+     - chain_linearity_pct
+     - span slopes, shallowest and steepest
+     - switch times from 0.15 to 0.85
+     - fast flight, enter to out (ns)
+     - chain_lf_ns
+   * - tt
+     - 4.82
+     - 89.9
+     - -7.25, -1.21
+     - 52
+     - 7.50
+     - 7.62
+   * - slow_cold
+     - 4.43
+     - 55.4
+     - -5.06, -1.53
+     - 101
+     - 7.21
+     - 7.38
+   * - fast_hot
+     - 4.31
+     - 104.1
+     - -6.75, -1.93
+     - 78
+     - 11.04
+     - 11.13
+   * - tt, sample 1
+     - 5.43
+     - 99.8
+     - -8.84, -1.22
+     - 57
+     - 8.16
+     - 8.27
+   * - tt, sample 2
+     - 4.53
+     - 107.5
+     - -7.33, -1.06
+     - 59
+     - 8.34
+     - 8.45
+   * - tt, sample 3
+     - 4.77
+     - 103.4
+     - -7.67, -1.11
+     - 102
+     - 7.29
+     - 7.40
+   * - tt, sample 4
+     - 4.65
+     - 95.5
+     - -7.13, -1.03
+     - 51
+     - 7.31
+     - 7.42
+   * - tt, sample 5
+     - 4.95
+     - 88.2
+     - -7.43, -1.25
+     - 56
+     - 7.97
+     - 8.08
+   * - limit
+     - at least 3.0; 4.5 to 5.0 at tt
+     - at most 15
+     - 
+     - at least 50
+     - 
+     - 6 to 11 at tt
+
+The present chain's latency falls along a staircase of two stage delays, so no corner or sample
+meets the 15% limit (pending chain_linearity). Its cause and the three candidates tried so far are
+in doc/failures/lcchain-slope-ripple.rst; the best, fast sources in segments cut in sequence by a
+tap line, reached 18.9% at tt on its schematic and 47.3% at slow_cold.
 
 Model and gain equation
 -----------------------
@@ -944,6 +1042,36 @@ supply and temperature ranges.
      - 0, 0, 0, 0
      - model
 
+After the measurement the counts stay while the ring's period follows the supply, so ctrl moves by
+the count (N_p + cstart at 1.8 V) times the change of Tc. The drift bench of the CI run of commit
+a17730d prints that shift for the larger of the two supply steps to 1.62 and 1.98 V, and the supply
+step that moves ctrl by half the window (window codes times Tc, halved). The codes and misses of
+that run are those of the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - ctrl_shift_ps_per_mv
+     - supply_step_mv
+     - source
+   * - tt
+     - 62.9
+     - 38.4
+     - model on block runs
+   * - ss
+     - 52.4
+     - 49.5
+     - model on block runs
+   * - ff
+     - 66.2
+     - 33.3
+     - model on block runs
+
+The swing alone would give about 30 ps per mV at tt. The counter ring's period grows about twice as
+fast as its swing, and the cause is in the ring's stage, not the bias cell
+(doc/failures/cntring-supply-sensitivity.rst).
+
 Whole circuit at 1.98 V with the code found at 1.8 V and 27 C (`make drift`):
 
 
@@ -1069,6 +1197,15 @@ commit b38ec32, with these benches and one other whole-circuit run on the machin
 45 min, took 71.9 min of wall time and 486.3 min of CPU, its top runs 50.3 to 54.7 min each and
 its model bench 5.7 min at tt, with the same figures as the `signoff sim` runs above.
 
+
+The CI run of commit a17730d, which adds the chain's sweep of switch times to every block run and
+the sweep rows of the chain's configuration, took 108.0 min of wall time and 676 min of CPU
+(`time`, user and system), on a machine with no other runs after its first minute. Its phases, from
+the run folders' times: set-up and the top bench 67 min (runs of 58.9 to 67.8 min of CPU each, a sweep of 2.0
+to 3.4 min in each), the drift bench 26 min, whose five conditions run in series with a sweep each,
+and the chain's configuration 19 min, whose sweeps take 3.5 min at a 20 ps step and twice that where
+the flight is below 7.3 ns and the spacing halves, as at slow_cold, on sample 3 and in the
+chain_slow_source fault.
 
 Design runs outside CI
 ----------------------

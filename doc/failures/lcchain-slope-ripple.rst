@@ -74,6 +74,9 @@ Each candidate was a scratch cell on the schematic with the drawn chain's wiring
 
 * Switches moved to the rail side of the sources, the mode and ctrlb inverters four and two times larger, slow sources of l = 1.6 and fast sources widened to bring x back: 42.6% at tt (x 4.68, spans -5.25 to -2.62, flight 7.27 ns), 110% at slow_cold with x at 3.04, and at fast_hot a flight of 11.26 ns and a slow latency long enough that out no longer passed the 20 MHz clock. The longer slow sources no longer track the l = 1 diodes over the corners. With a slower flight the same change gave 27.8%, but x L_f then leaves its budget.
 * A minimum restoring inverter after each starved stage, with the stage stacked cascode, input and sources so that the sources' own nodes never reach the output, and new cascode lines: the staircase became a sawtooth of one stage period, about -8 just after each stage starts and -1.3 at its end, so 109.5%, 87.6% and 119.7% at tt, slow_cold and fast_hot and 99 to 123% on five samples at tt (x 4.98, 4.39, 5.43). The restoring inverters with the old stack gave 66% and a three-inverter restore 123%.
+* Twelve stages of the same flight, each with its fast sources in four unequal segments (0.165, 0.201, 0.262 and 0.372 of the current) cut in the order n, p, n, p by the eight taps of a starved line from ctrl, with the taps graded for the chain's rate after each cut: 18.9% at tt (x 4.66, spans -4.18 to -2.96, flight 6.56 ns), 47.3% at slow_cold, 26.0% at fast_hot, and 20.3 and 23.6% on two samples at tt, with 254 more devices. x L_f on the chain's bench at fast_hot is 43.0 ns. The residue keeps the staircase's period, because the chain slows with each cut (its two-stage period grows from 1.08 to 5.05 ns as the eight cuts are made), so evenly spaced taps are wrong, and the tap line, whose elements must be four times faster than a stage, does not follow the chain over the corners (tap spacing 0.97 to 1.16 of its target at tt, 1.33 to 1.50 at slow_cold, 0.54 to 1.26 at fast_hot). At the ends the slope spikes to -9 to -20 where the first cut meets the start of stage 1, and rolls off from 0.82 to 0.87 of the flight once the last cut comes after the edge has left.
+
+The best of the three is the segmented chain at 18.9% at tt. A tap line built from cut replica stages, which slows with the chain, and a separate fix for the first stage's spike are the next steps.
 What the whole circuit shows, and a next step not yet tried
 ------------------------------------------------------------
 

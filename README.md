@@ -48,7 +48,7 @@ loads.
 
 The table is a summary of the datasheet (doc/datasheet.rst), which lists every figure with its
 source and run, the mismatch samples, the crossings and the design runs. The transistor and model
-figures of the top, drift and chain benches are from the CI run of commit 03eccbe in a clean clone
+figures of the top, drift and chain benches are from the CI run of commit a17730d in a clean clone
 (`.ci/run`, empty HOME, eight cores); the off bench, the model bench, the logic and flow benches
 and the streams are from the `signoff sim` runs that the datasheet names. "extracted" means the LC chain's
 extracted netlist with the other blocks on their schematics and the timing logic co-simulated in
@@ -66,7 +66,7 @@ list (signoff/pending), which CI prints.
 | active current, analog blocks | 126.1 uA | 80.5 uA | 202.1 uA | at most 220 uA at tt | extracted |
 | logic power, rings running 55% of the time | 542.4 uW | | | none (stretch row) | routed logic |
 | power-down current | 8.84 nA | | | at most 100 nA at tt | schematic |
-| model gain, silent, two-point x | 6.50 (28.4% off) | 5.83 | 6.02 | within 15% at tt (unmet) | model |
+| model gain, silent, x from the chain's sweep | 6.25 (23.6% off) | 5.73 | 5.53 | within 15% at tt (unmet) | model |
 | model gain against the gain equation, worst of a = 0 and ring jitter | 0.64% | 0.16% | 0.44% | within 5% | model |
 | Markov min-entropy per bit, 10^5 bits (same sampling with no jitter) | 0.304 (0.274) | 0.847 (0.848) | 0.289 (0.138) | none (reported) | model |
 | logic bench errors, unknown outputs after reset | 0, 0 | | | 0, 0 | logic simulation |
@@ -74,7 +74,8 @@ list (signoff/pending), which CI prints.
 | hold slack; route violations | 0.122 ns; 0 | | | at least 0; 0 | routed logic |
 | window, code (cstart) | 3 codes, 2 | 4 codes, 2 | 3 codes, 2 | at least 3 codes (project) | model |
 | code drift, 1.62 V, 1.98 V, -20 C, 85 C | 0 cycles missed | 0 | 0 | 0 (project) | model |
-| LC chain x (lcchain configuration) | 4.69 | 4.45 | 3.38 | at least 3.0 (project) | extracted |
+| LC chain x, least squares over 0.15 to 0.85 of the flight (lcchain configuration) | 4.82 | 4.43 | 4.31 | at least 3.0 (project) | extracted |
+| LC chain linearity, largest 100 ps span off the mean slope | 89.9% | 55.4% | 104.1% | at most 15% (project, unmet) | extracted |
 
 ## Commands
 
