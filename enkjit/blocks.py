@@ -22,6 +22,13 @@ DECKS = {"chain": "benches/lcchain/top.cir", "ring": "benches/top/ring.cir",
          "fastring": "benches/top/fastring.cir"}
 
 
+def preamble(title, vdd, temp=None, *options):
+    lines = [title, *spice.header_lines(), f".param vdd={vdd}", *options]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    return lines
+
+
 def deck(name, vdd, temp=None, ctrl_at=None):
     body = (ROOT / DECKS[name]).read_text()
     if ctrl_at:
@@ -29,10 +36,7 @@ def deck(name, vdd, temp=None, ctrl_at=None):
             body, count = re.subn(rf"(?m)^set {key} = \S+$", f"set {key} = {fraction:.6f}", body)
             if count != 1:
                 raise spice.SimulationError(f"the {name} deck has no single {key} line")
-    lines = [f"enkjit {name} block run", *spice.header_lines(), f".param vdd={vdd}", ".options klu"]
-    if temp is not None:
-        lines.append(f".temp {temp}")
-    return "\n".join([*lines, body, ".end", ""])
+    return "\n".join([*preamble(f"enkjit {name} block run", vdd, temp, ".options klu"), body, ".end", ""])
 
 
 def sweep_deck(vdd, temp=None, max_step=SWEEP_STEP):
@@ -44,10 +48,7 @@ def sweep_deck(vdd, temp=None, max_step=SWEEP_STEP):
     title, *body = text.splitlines()
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
-    lines = [title, *spice.header_lines(), f".param vdd={vdd}"]
-    if temp is not None:
-        lines.append(f".temp {temp}")
-    return "\n".join([*lines, *body, ".end", ""])
+    return "\n".join([*preamble(title, vdd, temp), *body, ".end", ""])
 
 
 def run_chain_and_ring(vdd, folder, temp=None):
