@@ -12,7 +12,7 @@ LAYOUT = build/layout/enkjit_lcchain.gds
 # the top bench's typical run folder, as make run and CI leave it
 TYPICAL = build/signoff/enkjit/spec/top/tt
 
-.PHONY: all rtl layout run logic test unit signoff plots converge crossings drift noise streams clean
+.PHONY: all rtl layout run logic test unit signoff plots converge crossings drift noise streams sampler-mismatch clean
 
 all: rtl layout
 
@@ -82,9 +82,14 @@ drift: $(VENV)/done rtl layout
 # each block's shortest bench at the crossings of the ranges, and the whole circuit at the slowest
 crossings: $(VENV)/done rtl layout
 	signoff sim benches/crossings.toml bias --out build/signoff/crossings_bias
-	signoff sim benches/crossings.toml sampler --out build/signoff/crossings_sampler
+	signoff sim benches/crossings.toml sampler sampler_decisions --out build/signoff/crossings_sampler
 	signoff sim benches/crossings.toml blocks --out build/signoff/crossings_blocks
 	signoff sim benches/crossings.toml top --corner ff_hot_high_rc --out build/signoff/crossings_top
+
+# the sampler's decisions on 15 mismatch samples of 20 samplers at each corner (datasheet, Sampler)
+sampler-mismatch: $(VENV)/done
+	signoff sim signoff/sampler.toml sampler_decisions --corner tt,slow_cold,fast_hot --samples 15 \
+		--out build/signoff/sampler_mismatch
 
 # the fast ring's own jitter at each corner, an estimate from .noise (doc/streams.rst)
 noise: $(VENV)/done

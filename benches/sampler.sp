@@ -3,7 +3,7 @@ enkjit sampler decision sweep across a ring crossing
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-.param tclk=12n clk_period=5n clk_width=4n
+.param tclk=12n clk_period=5n clk_width={clk_period-2*ramp-1n}
 .param ring_delay=6n ring_width=100n ring_period=200n
 
 * ring edge into the tap copy
@@ -31,9 +31,9 @@ cwb tapc vss 1f
 cwp inp vss 2f
 cwn inn vss 2f
 
-* clk, one edge with inp low and then the edge under test
-vclk clkin vss pulse(0 {vdd} {tclk-clk_period} 50p 50p {clk_width} {clk_period})
-xclkbuf clkin vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+* clk as out rises in operation, ramp long (a corner parameter); one edge with inp low and then the edge under test
+vclk clkin vss pulse(0 {vdd} {tclk-clk_period} {ramp} {ramp} {clk_width} {clk_period})
+rclk clkin clk 100
 xclkload clk vss vss vdd vdd clkr sky130_fd_sc_hd__buf_1
 
 vsamp vdd vddsamp 0

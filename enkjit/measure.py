@@ -38,6 +38,21 @@ def crossings(time, value, level, edge="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def rise_times(time, value, low, high):
+    """Each rise through low, and the time from it to the next rise through high, both interpolated."""
+    if not low < high:
+        raise MeasureError("the low level must lie below the high level")
+    starts = crossings(time, value, low, "rise")
+    ends = crossings(time, value, high, "rise")
+    index = np.searchsorted(ends, starts)
+    if np.any(index >= ends.size):
+        raise MeasureError("a rise through the low level never reaches the high level")
+    # a dip back through low before high would pair two starts with one end
+    if np.any(np.diff(index) == 0):
+        raise MeasureError("two rises through the low level share one rise through the high level")
+    return starts, ends[index] - starts
+
+
 def periods(edges):
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < 2:

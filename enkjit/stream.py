@@ -1,10 +1,12 @@
 """Long bit streams: the fast ring sampled at the model's out times."""
 
 import argparse
+import os
 import resource
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +15,7 @@ from enkjit import blocks, health, measure, model, noise, spice, tester, top
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLER_DECK = ROOT / "benches/sampler.sp"
+SAMPLER_CONFIG = ROOT / "signoff/sampler.toml"
 SEED = 20261224            # the stream's clk
 RING_SEED = 20261225       # the fast ring's own jitter
 LONG_BITS = 100_000
@@ -59,10 +62,21 @@ def sample(out, ring_period, ring_jitter, dead_zone, seed=RING_SEED):
     return bits, int(np.count_nonzero(~clean))
 
 
+def sampler_ramp(corner, config=SAMPLER_CONFIG):
+    """out's rise into the sampler at a corner (s), as the sampler's configuration sets it."""
+    with Path(config).open("rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    ramps = [entry.get("params", {}).get("ramp") for entry in corners if entry.get("name") == corner]
+    if len(ramps) != 1 or ramps[0] is None:
+        raise spice.SimulationError(f"{config} sets no ramp for the corner {corner!r}")
+    return float(ramps[0])
+
+
 def dead_zone(vdd, folder):
-    """The sampler bench's dead zone (s), run here on this corner's models."""
+    """The sampler bench's dead zone (s), run here on this corner's models and out edge."""
+    ramp = sampler_ramp(os.environ.get("SIGNOFF_CORNER"))
     title, body = SAMPLER_DECK.read_text().split("\n", 1)
-    deck = "\n".join([title, *spice.header_lines(), f".param vdd={vdd}", body])
+    deck = "\n".join([title, *spice.header_lines(), f".param vdd={vdd} ramp={ramp}", body])
     figures = spice.run(deck, Path(folder) / "sampler", "sampler", expect=["dead_zone_ps"])
     return figures["dead_zone_ps"] * 1e-12
 

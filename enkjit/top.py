@@ -206,6 +206,11 @@ def whole_figures(columns, edges, vdd):
     during = (time >= clk[window.start]) & (time <= clk[window.stop - 1])
     current = -np.trapezoid(columns["i(vdd)"][during], time[during]) / (time[during][-1] - time[during][0])
 
+    # the sampler's clock edge, 10 to 90%, over the measured cycles
+    _, out_rises = measure.rise_times(time[during], columns["v(xtop.out)"][during], 0.1 * vdd, 0.9 * vdd)
+    if out_rises.size == 0:
+        raise measure.MeasureError("out does not rise in the measured cycles")
+
     figures = {
         "gain": gain,
         "dbug_misses": misses,
@@ -218,6 +223,7 @@ def whole_figures(columns, edges, vdd):
         "ctrl_history_se": slopes[worst][1],
         "fall_after_exit_ns": after * 1e9,
         "fall_before_entry_ns": before * 1e9,
+        "out_rise_ps": out_rises.max() * 1e12,
     }
     for parity, (now, earlier, residual) in enumerate(fit):
         figures[f"fit_now_{parity}"] = now

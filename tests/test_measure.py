@@ -45,6 +45,27 @@ def test_unknown_edge_name_fails():
         measure.crossings([0, 1], [0, 1], 0.5, "up")
 
 
+def test_rise_times_of_two_unequal_ramps():
+    time = np.array([0.0, 1.0, 1.3, 5.0, 5.5, 7.0, 8.0, 8.4, 10.0]) * 1e-9
+    value = np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0, 0.0, 1.8, 1.8])
+    # 10 to 90% of a 300 ps and a 400 ps ramp; the fall between is not counted
+    starts, durations = measure.rise_times(time, value, 0.18, 1.62)
+    assert starts == pytest.approx([1.03e-9, 8.04e-9], abs=1e-16)
+    assert durations == pytest.approx([240e-12, 320e-12], abs=1e-16)
+
+
+def test_rise_times_need_both_levels_and_their_order():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * 1e-9
+    stalls = np.array([0.0, 1.0, 1.0, 1.0, 1.0])
+    with pytest.raises(MeasureError):
+        measure.rise_times(time, stalls, 0.18, 1.62)
+    with pytest.raises(MeasureError):
+        measure.rise_times(time, stalls, 1.62, 0.18)
+    dips = np.array([0.0, 0.5, 0.0, 0.5, 1.8])
+    with pytest.raises(MeasureError):
+        measure.rise_times(time, dips, 0.18, 1.62)
+
+
 def test_periods_and_their_order():
     assert measure.periods([0.0, 50.0, 101.0]) == pytest.approx([50.0, 51.0])
     with pytest.raises(MeasureError):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from enkjit import stream, top
+from enkjit import spice, stream, top
 from enkjit.measure import MeasureError
 
 PERIOD = 50e-9
@@ -65,3 +65,16 @@ def test_stream_edges_cover_wake_and_bits():
 def test_garbled_sampling_fails(out, ring, dead):
     with pytest.raises(MeasureError):
         stream.sample(out, ring, 0.0, dead)
+
+
+def test_sampler_ramp_by_corner(tmp_path):
+    assert stream.sampler_ramp("slow_cold") == pytest.approx(400e-12)
+    assert stream.sampler_ramp("tt") == pytest.approx(300e-12)
+    with pytest.raises(spice.SimulationError):
+        stream.sampler_ramp("nokit_corner")
+    with pytest.raises(spice.SimulationError):
+        stream.sampler_ramp(None)
+    config = tmp_path / "sampler.toml"
+    config.write_text('[[corner]]\nname = "tt"\n')
+    with pytest.raises(spice.SimulationError):
+        stream.sampler_ramp("tt", config)
