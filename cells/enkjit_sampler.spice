@@ -15,10 +15,19 @@ xmlpp outp outm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * keeper
 * The inputs swing rail to rail and keep toggling while clk is high, so the input device under the winning
-* side can turn off before that side reaches ground. A weak clocked pair finishes the pull-down on its own.
+* side can turn off before that side reaches ground. A weak pair finishes the pull-down on its own.
+* Its foot waits for done as well as clk, because on out's slow edge a pair footed on clk alone pulls
+* both sides ahead of the input pair and decides by its own mismatch.
 xmkm outm outp kf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, weak next to the pair
 xmkp outp outm kf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, weak next to the pair
-xmkf kf clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, limits the common pull
+xmkf kf done kc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, on once done rises
+xmkc kc clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, cuts the pair as clk falls
+
+* done, high once either side has fallen to about 0.55 vdd
+xmdp1 done outm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, so done also rises on a side stalled at 0.7 v
+xmdp2 done outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, so done also rises on a side stalled at 0.7 v
+xmdn1 done outm dd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the latch
+xmdn2 dd outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the latch
 
 * precharge with clk low
 xmrm outm clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 25 ns to precharge
@@ -44,5 +53,7 @@ cwn dn vss 0.5f
 cwt tail vss 1f
 cwr raw vss 2f
 cwb rawb vss 1f
+cwk kf vss 0.5f
+cwe done vss 0.5f
 
 .ends
