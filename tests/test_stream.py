@@ -68,8 +68,8 @@ def test_garbled_sampling_fails(out, ring, dead):
 
 
 def test_sampler_ramp_by_corner(tmp_path):
-    assert stream.sampler_ramp("slow_cold") == pytest.approx(400e-12)
-    assert stream.sampler_ramp("tt") == pytest.approx(300e-12)
+    assert stream.sampler_ramp("slow_cold") == pytest.approx(450e-12)
+    assert stream.sampler_ramp("tt") == pytest.approx(350e-12)
     with pytest.raises(spice.SimulationError):
         stream.sampler_ramp("nokit_corner")
     with pytest.raises(spice.SimulationError):
