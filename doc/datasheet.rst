@@ -255,12 +255,6 @@ model on block runs of the same corner; "schematic" is a block run on schematics
      - 53.4, 127.2
      - 500, 230
      - schematic
-   * - sampler dead zone, ps
-     - 5
-     - 5
-     - 5
-     - at most 20
-     - schematic
    * - code drift misses (1.62 V, 1.98 V, -20 C, 85 C)
      - 0
      - 0
@@ -268,8 +262,8 @@ model on block runs of the same corner; "schematic" is a block run on schematics
      - 0
      - model
 
-The power-down current at tt is 8.84 nA (off bench, schematic, `signoff sim` at commit 06e041e):
-6.67 nA of the analog blocks at worst over enable held low (4.71 nA) and four phases of enable
+The power-down current at tt is 9.56 nA (off bench, schematic, `signoff sim` at commit 6938e74):
+7.40 nA of the analog blocks at worst over enable held low (5.42 nA) and four phases of enable
 falling, each read 2 us after its drop, and 2.17 nA of library leakage of the 825 cells of the
 synthesised logic, from OpenSTA's power report with the logic in its power-down state. The limit
 is 100 nA.
@@ -483,6 +477,79 @@ The present chain's latency falls along a staircase of two stage delays, so no c
 meets the 15% limit (pending chain_linearity). Its cause and the three candidates tried so far are
 in doc/failures/lcchain-slope-ripple.rst; the best, fast sources in segments cut in sequence by a
 tap line, reached 18.9% at tt on its schematic and 47.3% at slow_cold.
+
+Sampler
+~~~~~~~
+
+The StrongARM latch compares the fast ring's tap with its complement at the rise of out, and its
+NAND SR latch holds the bit until the next rise. A weak cross-coupled pair, the keeper, finishes the
+winning side's pull-down when the tap toggles during evaluation and turns off the input device
+under it. The keeper's foot is a stack of a clk device and a done device, done being the nand of
+the two latch outputs, so the keeper only adds to a decision that the input pair has begun. done's
+pull-up pair is low-threshold, so that it rises on a side left at 0.7 V by a tap that crossed
+during the decision.
+
+The sampler's own configuration (signoff/sampler.toml) clocks it as out does in operation. out
+rises through the output stage that reads the last starved stage's slow edge. In the whole circuit
+at tt its 10 to 90% rise over the measured cycles (out_rise_ps) read 228.6 ps, and 217.8 to
+261.6 ps on mismatch samples 1 to 7 (`signoff sim signoff/enkjit.toml top --corner tt --samples 7`,
+commit 6d5ad2c, whose done pull-up was 0.35 um long). The benches drive clk through 100 ohm with a
+ramp from 0 to vdd of 350 ps at tt and fast_hot and 450 ps at slow_cold (280 and 360 ps from 10 to
+90%). The decisions bench (benches/sampler_decisions.sp) holds 20 samplers, each with its own kit
+inv_1 drivers and buf_1 receiver, whose inputs toggle rail to rail in 0.9 ns halves. out rises six
+times, 0.38, 0.45 and 0.52 ns after an input edge, each level twice. A decision counts when inp -
+inn keeps its sign for 0.3 ns on either side of out's half-supply rise, and it is wrong unless raw
+stays within 10% of the expected rail from 2 ns after that rise to the next.
+
+`signoff run signoff/sampler.toml` at commit 6938e74, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - limit
+   * - dead zone (5 ps steps)
+     - 5 ps
+     - 5 ps
+     - 5 ps
+     - at most 20 ps
+   * - offset, out's half-supply point less the input crossing at the decision's change
+     - -83.8 ps
+     - -146.3 ps
+     - -58.8 ps
+     -
+   * - current, clk at 20 MHz and the tap at 410 MHz
+     - 1.23 uA
+     - 1.07 uA
+     - 1.69 uA
+     -
+   * - wrong decisions of 120, nominal
+     - 0
+     - 0
+     - 0
+     - 0
+   * - wrong decisions of 120, samples 1 and 2
+     - 0, 0
+     - 0, 0
+     -
+     - 0
+   * - least time from out's rise to an input edge, decisions bench
+     - 363.0 ps
+     - 371.5 ps
+     - 358.5 ps
+     - at least 300 ps, or the bench fails
+
+`make sampler-mismatch` (15 samples of 20 samplers at each corner, 1800 decisions, commit 6938e74)
+reads no wrong decision at any corner. The cell with its keeper footed on clk alone, the planted
+fault sampler_keeper_clock_foot applied to a copy of the same commit, fails in 4, 2 and 4 samplers
+of 300 at tt, slow_cold and fast_hot, each returning the same bit on every edge of one input level
+(12, 6 and 12 wrong decisions). Its dead zone is 5 ps at every corner, its offsets -58.8, -116.3
+and -28.7 ps and its current 0.97, 0.71 and 1.25 uA. In CI that fault fails
+sampler_decisions_mismatch with sampler 5 of sample 1 at tt. doc/failures/sampler-keeper-clock-foot.rst
+gives the cause and the runs that showed it.
 
 Model and gain equation
 -----------------------
@@ -823,13 +890,14 @@ L_f at 7.2 ns there.
 Whole run of make crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-`signoff sim benches/crossings.toml` over bias, sampler and blocks, at commit a590b7c with the
-drawn chain (the first three commands of `make crossings`); the circuits have not changed since.
+`signoff sim benches/crossings.toml` over bias and blocks, at commit a590b7c with the drawn chain
+(the first and third commands of `make crossings`); those circuits have not changed since.
 
 Bias bench: start_ns 42.8, 53.9 and 62.6 and settle_ns 125.8, 103.7 and 119.1 at the three
 crossings, as in the table above.
 
-Sampler bench (schematic):
+Sampler benches (schematic, `signoff sim benches/crossings.toml sampler sampler_decisions` at
+commit 6938e74), with out's edge of 450 ps from 0 to vdd at 1.62 V and 350 ps at 1.98 V:
 
 .. list-table::
    :header-rows: 1
@@ -839,21 +907,25 @@ Sampler bench (schematic):
      - offset
      - current
      - input edge
+     - wrong decisions of 120
    * - ss, 1.62 V, -20 C, low R and C
      - 5 ps
-     - -76.4 ps
-     - 0.84 uA
+     - -146.3 ps
+     - 1.07 uA
      - 128 ps
+     - 0
    * - ff, 1.62 V, 85 C, low R and C
      - 5 ps
-     - -53.8 ps
-     - 0.95 uA
+     - -103.8 ps
+     - 1.24 uA
      - 97 ps
+     - 0
    * - ff, 1.98 V, 85 C, high R and C
      - 5 ps
-     - -33.8 ps
-     - 1.27 uA
+     - -58.8 ps
+     - 1.69 uA
      - 77 ps
+     - 0
 
 The dead zone stays at the bench's 5 ps step, within the 20 ps of sampler_dead_zone.
 

@@ -4,7 +4,7 @@ Design review
 The plan of enkjit was reviewed before design work by reviewers who had only the requirements
 and the plan. They worked concrete cases through it by hand, from the kit's Liberty and models
 and from the simulator's sources, and reported only faults that they could show. Rows 1 to 19
-carry the review's findings of those numbers. Rows P1 to P6 were found in the project's own runs.
+carry the review's findings of those numbers. Rows P1 to P7 were found in the project's own runs.
 Rows 20 to 30 carry the findings on revision 3 of the plan. Each row keeps the failing case, its
 severity, the fix, and the test or run that covers it. Where nothing covers a case yet, the row
 says so, and the case stands on the pending list.
@@ -212,6 +212,12 @@ says so, and the case stands on the pending list.
      - costs window and code-drift margin on silicon
      - The ctrl output stage in kit cells, clocked by the analog ticks; not built yet.
      - not covered yet (pending ctrl_stage)
+   * - P7
+     - A keeper footed on clk alone decides ahead of the input pair, so 2 to 4% of mismatched
+       samplers read one bit always.
+     - blocks the function rows on such dies
+     - Its foot also waits for done, the nand of the outputs.
+     - the sampler_decisions rows; fault sampler_keeper_clock_foot
    * - 20
      - The gain follows where ctrl lands on the chain's latency staircase, not x.
      - blocks jitter_gain on some dies, and model_match

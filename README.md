@@ -65,7 +65,7 @@ list (signoff/pending), which CI prints.
 | wake-up, enable to first bit_valid | 0.975 us | 0.975 us | 0.975 us | at most 1.5 us | extracted |
 | active current, analog blocks | 126.1 uA | 80.5 uA | 202.1 uA | at most 220 uA at tt | extracted |
 | logic power, rings running 55% of the time | 542.4 uW | | | none (stretch row) | routed logic |
-| power-down current | 8.84 nA | | | at most 100 nA at tt | schematic |
+| power-down current | 9.56 nA | | | at most 100 nA at tt | schematic |
 | model gain, silent, x from the chain's sweep | 6.25 (23.6% off) | 5.73 | 5.53 | within 15% at tt (unmet) | model |
 | model gain against the gain equation, worst of a = 0 and ring jitter | 0.64% | 0.16% | 0.44% | within 5% | model |
 | Markov min-entropy per bit, 10^5 bits (same sampling with no jitter) | 0.304 (0.274) | 0.847 (0.848) | 0.289 (0.138) | none (reported) | model |
@@ -74,6 +74,7 @@ list (signoff/pending), which CI prints.
 | hold slack; route violations | 0.122 ns; 0 | | | at least 0; 0 | routed logic |
 | window, code (cstart) | 3 codes, 2 | 4 codes, 2 | 3 codes, 2 | at least 3 codes (project) | model |
 | code drift, 1.62 V, 1.98 V, -20 C, 85 C | 0 cycles missed | 0 | 0 | 0 (project) | model |
+| sampler decisions against a steady input, wrong, 300 mismatch samplers at each corner | 0 | 0 | 0 | 0 (project) | schematic |
 | LC chain x, least squares over 0.15 to 0.85 of the flight (lcchain configuration) | 4.82 | 4.43 | 4.31 | at least 3.0 (project) | extracted |
 | LC chain linearity, largest 100 ps span off the mean slope | 89.9% | 55.4% | 104.1% | at most 15% (project, unmet) | extracted |
 
@@ -87,6 +88,9 @@ list (signoff/pending), which CI prints.
     make drift     # the whole circuit at 1.98 V with the code found at 1.8 V and 27 C (datasheet, Code drift)
     make crossings # the blocks at the crossings of the ranges, and the whole circuit at the slowest
                    # (datasheet, Crossings of the ranges)
+    make sampler-mismatch
+                   # the sampler's decisions on 15 mismatch samples of 20 samplers at each corner
+                   # (datasheet, Sampler)
     make noise     # the fast ring's own jitter at each corner, an estimate from .noise (doc/streams.rst)
     make streams   # 10^5 bits from the model at each corner with the health tests (doc/streams.rst)
     make plots     # after make signoff: the datasheet's plots from the top and model benches' runs
@@ -116,6 +120,6 @@ need matplotlib (doc/requirements.txt).
 | model/ | real-number model around the same RTL |
 | enkjit/ | measurement code, block runs, model driver, tester procedure, top, drift, model (modelbench, with the gain equation in equation) and logic benches, leakage, flow bench, comparison of whole-circuit runs (converge), tester window at other widths (window), health tests (health), the fast ring's jitter from .noise (noise), bit streams from the model (stream) |
 | benches/ | signoff benches, the whole-circuit deck (benches/top/whole.sp) and block decks |
-| signoff/ | the configurations (enkjit, lcchain), the locked limits and the pending list |
+| signoff/ | the configurations (enkjit, lcchain, sampler), the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, design runs outside CI (convergence, code drift, crossings, bit streams) |
 | tests/ | pytest cases; inputs in tests/cases/, planted faults in tests/faults/ |
