@@ -88,10 +88,10 @@ warm-up.
 Figures
 -------
 
-Every figure in this section is from the CI run of commit a17730d: `.ci/run` in a clean clone with
-an empty HOME on eight cores. Its transistor figures at the three corners are those of the CI runs
-of 03eccbe, d890547 and 71592be. The model's x now comes from the chain's sweep of switch times, so
-the model figures, and the tester's code on mismatch samples 1 and 2, differ from those runs.
+Every figure in this section is from the CI run of commit f58b7ef: `.ci/run` in a clean clone with
+an empty HOME on eight cores. Its block-run and model figures equal those of the CI run of a17730d.
+Its whole-circuit figures moved with the sampler's done gate: the gain by 2.1% at fast_hot and by
+up to 3.8% on the mismatch samples, and minority_bits by up to 3 of 50.
 "extracted" is the whole circuit with the LC chain's extracted netlist and the other blocks on their
 schematics; "model" is the real-number
 model on block runs of the same corner; "schematic" is a block run on schematics.
@@ -106,9 +106,9 @@ model on block runs of the same corner; "schematic" is a block run on schematics
      - limit or budget
      - source
    * - gain
-     - 5.06
-     - 6.69
-     - 6.67
+     - 5.03
+     - 6.68
+     - 6.81
      - at least 3.0; stretch 5 at tt
      - extracted
    * - dbug_misses (cycles)
@@ -118,8 +118,8 @@ model on block runs of the same corner; "schematic" is a block run on schematics
      - 0
      - extracted
    * - minority_bits (of 50 valid bits)
-     - 20
-     - 18
+     - 19
+     - 19
      - 21
      - at least 10
      - extracted
@@ -130,21 +130,21 @@ model on block runs of the same corner; "schematic" is a block run on schematics
      - at most 1.5
      - extracted
    * - active_ua
-     - 126.1
-     - 80.5
-     - 202.1
+     - 126.4
+     - 80.7
+     - 202.5
      - at most 220 at tt
      - extracted
    * - ctrl_rms_ps
-     - 2.54
+     - 2.57
      - 2.86
-     - 3.09
+     - 3.06
      - at most 4
      - extracted
    * - ctrl_history, its standard error
-     - 0.0025, 0.0023
+     - 0.0024, 0.0024
      - 0.0066, 0.0028
-     - 0.0066, 0.0037
+     - 0.0046, 0.0041
      - at most 0.05
      - extracted
    * - fall_after_exit_ns, fall_before_entry_ns
@@ -154,15 +154,15 @@ model on block runs of the same corner; "schematic" is a block run on schematics
      - at least 2 and 5
      - extracted
    * - parity_skew_ps
-     - -0.1
+     - 0.5
      - 0.6
-     - 0.1
+     - 0.9
      - 
      - extracted
    * - fit_now_0, fit_before_0 (even cycles)
-     - 3.83, -3.08
+     - 3.83, -3.07
      - 5.18, -3.84
-     - 4.95, -4.15
+     - 5.18, -4.23
      - 
      - extracted
    * - model_gain (silent, x from the chain's sweep)
@@ -172,9 +172,9 @@ model on block runs of the same corner; "schematic" is a block run on schematics
      - 
      - model
    * - model_error_pct
-     - 23.6
-     - 14.3
-     - 17.0
+     - 24.2
+     - 14.2
+     - 18.8
      - at most 15 at tt
      - model and extracted
    * - model_gain_local (chain's slope at the code)
@@ -280,11 +280,11 @@ Mismatch samples at tt (five fixed seeds, each with its own block runs and teste
      - sample 4
      - sample 5
    * - gain
-     - 6.87
-     - 7.74
-     - 5.07
-     - 10.67
-     - 3.09
+     - 6.61
+     - 7.91
+     - 5.01
+     - 10.78
+     - 3.15
    * - dbug_misses
      - 0
      - 0
@@ -292,11 +292,11 @@ Mismatch samples at tt (five fixed seeds, each with its own block runs and teste
      - 0
      - 0
    * - minority_bits
-     - 21
-     - 14
-     - 18
-     - 18
-     - 23
+     - 20
+     - 17
+     - 19
+     - 17
+     - 22
    * - wakeup_us
      - 0.975
      - 0.975
@@ -304,19 +304,19 @@ Mismatch samples at tt (five fixed seeds, each with its own block runs and teste
      - 0.975
      - 0.975
    * - ctrl_rms_ps
-     - 2.90
-     - 2.80
-     - 2.70
-     - 2.83
-     - 2.68
+     - 2.66
+     - 2.76
+     - 2.57
+     - 2.76
+     - 2.59
    * - ctrl_history
-     - 0.0051
-     - 0.0046
-     - 0.0064
-     - 0.0065
-     - 0.0076
+     - 0.0032
+     - 0.0048
+     - 0.0054
+     - 0.0055
+     - 0.0059
    * - parity_skew_ps
-     - 805
+     - 806
      - -282
      - -703
      - 185
@@ -490,9 +490,10 @@ pull-up pair is low-threshold, so that it rises on a side left at 0.7 V by a tap
 during the decision.
 
 The sampler's own configuration (signoff/sampler.toml) clocks it as out does in operation. out
-rises through the output stage that reads the last starved stage's slow edge. In the whole circuit
-at tt its 10 to 90% rise over the measured cycles (out_rise_ps) read 228.6 ps, and 217.8 to
-261.6 ps on mismatch samples 1 to 7 (`signoff sim signoff/enkjit.toml top --corner tt --samples 7`,
+rises through the output stage that reads the last starved stage's slow edge. Its 10 to 90% rise
+over the measured cycles of the whole circuit (out_rise_ps) read 228.9, 297.9 and 211.6 ps at tt,
+slow_cold and fast_hot and 217.7 to 244.4 ps on mismatch samples 1 to 5 (CI run of commit
+f58b7ef), and 261.6 ps on sample 6 (`signoff sim signoff/enkjit.toml top --corner tt --samples 7`,
 commit 6d5ad2c, whose done pull-up was 0.35 um long). The benches drive clk through 100 ohm with a
 ramp from 0 to vdd of 350 ps at tt and fast_hot and 450 ps at slow_cold (280 and 360 ps from 10 to
 90%). The decisions bench (benches/sampler_decisions.sp) holds 20 samplers, each with its own kit
@@ -1269,6 +1270,13 @@ commit b38ec32, with these benches and one other whole-circuit run on the machin
 45 min, took 71.9 min of wall time and 486.3 min of CPU, its top runs 50.3 to 54.7 min each and
 its model bench 5.7 min at tt, with the same figures as the `signoff sim` runs above.
 
+
+The CI run of commit f58b7ef, which adds the sampler's configuration, took 80.7 min of wall time
+and 499 min of CPU (`time`, user and system). Its top runs took 42.9 to 46.2 min of CPU each, the
+enkjit configuration's rows 66.0 min of wall time, the chain's configuration 11.7 min and the
+sampler's 2.9 min (its rows 2.1 min, its fault 0.8 min; `signoff run signoff/sampler.toml` alone
+took 14.3 min of CPU at commit 6938e74). The top runs took about 30% less CPU than in the CI run of
+a17730d below.
 
 The CI run of commit a17730d, which adds the chain's sweep of switch times to every block run and
 the sweep rows of the chain's configuration, took 108.0 min of wall time and 676 min of CPU

@@ -48,7 +48,7 @@ loads.
 
 The table is a summary of the datasheet (doc/datasheet.rst), which lists every figure with its
 source and run, the mismatch samples, the crossings and the design runs. The transistor and model
-figures of the top, drift and chain benches are from the CI run of commit a17730d in a clean clone
+figures of the top, drift and chain benches are from the CI run of commit f58b7ef in a clean clone
 (`.ci/run`, empty HOME, eight cores); the off bench, the model bench, the logic and flow benches
 and the streams are from the `signoff sim` runs that the datasheet names. "extracted" means the LC chain's
 extracted netlist with the other blocks on their schematics and the timing logic co-simulated in
@@ -58,15 +58,15 @@ list (signoff/pending), which CI prints.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 | --- | --- | --- | --- | --- | --- |
-| jitter gain | 5.06 | 6.69 | 6.67 | at least 3.0; stretch 5 at tt | extracted |
-| gain over five mismatch samples at tt | 3.09 to 10.67 | | | at least 3.0 | extracted |
+| jitter gain | 5.03 | 6.68 | 6.81 | at least 3.0; stretch 5 at tt | extracted |
+| gain over five mismatch samples at tt | 3.15 to 10.78 | | | at least 3.0 | extracted |
 | dbug misses in the gain run | 0 | 0 | 0 | 0 | extracted |
-| minority bits among 50 valid bits | 20 | 18 | 21 | at least 10 | extracted |
+| minority bits among 50 valid bits | 19 | 19 | 21 | at least 10 | extracted |
 | wake-up, enable to first bit_valid | 0.975 us | 0.975 us | 0.975 us | at most 1.5 us | extracted |
-| active current, analog blocks | 126.1 uA | 80.5 uA | 202.1 uA | at most 220 uA at tt | extracted |
+| active current, analog blocks | 126.4 uA | 80.7 uA | 202.5 uA | at most 220 uA at tt | extracted |
 | logic power, rings running 55% of the time | 542.4 uW | | | none (stretch row) | routed logic |
 | power-down current | 9.56 nA | | | at most 100 nA at tt | schematic |
-| model gain, silent, x from the chain's sweep | 6.25 (23.6% off) | 5.73 | 5.53 | within 15% at tt (unmet) | model |
+| model gain, silent, x from the chain's sweep | 6.25 (24.2% off) | 5.73 | 5.53 | within 15% at tt (unmet) | model |
 | model gain against the gain equation, worst of a = 0 and ring jitter | 0.64% | 0.16% | 0.44% | within 5% | model |
 | Markov min-entropy per bit, 10^5 bits (same sampling with no jitter) | 0.304 (0.274) | 0.847 (0.848) | 0.289 (0.138) | none (reported) | model |
 | logic bench errors, unknown outputs after reset | 0, 0 | | | 0, 0 | logic simulation |
