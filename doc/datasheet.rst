@@ -1297,7 +1297,9 @@ Design runs outside CI
 
 The LC chain's own configuration (signoff/lcchain.toml, extracted chain, 2.5 uA lines from the
 bench, same CI run) gives x of 4.69, 4.45 and 3.38 at tt, slow_cold and fast_hot, and L_f of
-7.62 ns at tt. DRC and LVS pass in that run.
+7.62 ns at tt. DRC and LVS pass in that run. The kit's KLayout deck that this DRC runs has no
+implant enclosure rule; the unit test tests/test_layout.py holds every diffusion and tap of the
+drawn chain 0.125 um inside its implant, or butted by the other implant (nsd.5a, psd.5a).
 
 Notes on the figures:
 

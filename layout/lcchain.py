@@ -294,6 +294,11 @@ def build():
     spans = drawing.segments()
     rails(drawing, 0.0, chain)
     rails(drawing, chain + (stages + 2) * PITCH, width)
+    # the taps run to the block's sides, where no other implant butts them: 0.125 um more implant
+    # there (nsd.5a, psd.5a)
+    for (y1, y2), implant in ((VSS_RAIL, "psdm"), (VDD_RAIL, "nsdm")):
+        for x1, x2 in ((-0.125, 0.0), (width, width + 0.125)):
+            drawing.box(implant, x1, y1 - 0.08, x2, y2 + 0.08)
     drawing.box("nwell", -0.2, P_BOTTOM - 0.18, width + 0.2, VDD_RAIL[1] + 0.18)
 
     # line capacitors, pbias over the vdd rail and nbias under the vss rail, both reached between the

@@ -39,8 +39,10 @@ chain's own switch-gate node as the edge enters the first stage and as it leaves
 ```
 
 The LC chain is drawn (layout/lcchain.py, a klayout.db script) and every whole-circuit run
-simulates its extracted netlist. The other four blocks are on their schematics with estimated wire
-loads.
+simulates its extracted netlist. signoff's DRC runs the kit's KLayout deck, which has no rule for
+the implants' enclosure of diffusion and tap (nsd.5a, psd.5a); tests/test_layout.py holds the drawn
+chain to those two, and runs with the unit tests. The other four blocks are on their schematics
+with estimated wire loads.
 
 ![LC chain layout](doc/lcchain_layout.png)
 
