@@ -188,14 +188,18 @@ def stage_cell(layout, name, dummy):
     return cell, [via for via in drawing.vias if via[0] not in ("dn", "df", "up", "uf")]
 
 
-def rails(drawing, x1, x2):
-    """Supply rails with the substrate and well taps under them, and the rows' implants."""
+def rails(drawing, x1, x2, sides=()):
+    """Supply rails with the substrate and well taps under them, and the rows' implants.
+
+    sides: "left" and "right" where the rails end at the block's side, where no other implant butts
+    the taps: 0.125 um more tap implant there (nsd.5a, psd.5a)."""
+    past = {side: 0.125 if side in sides else 0.0 for side in ("left", "right")}
     drawing.box("nsdm", x1, VSS_RAIL[1] + 0.08 + 0.095, x2, N_TOP + 0.125)
     drawing.box("psdm", x1, P_BOTTOM - 0.125, x2, VDD_RAIL[0] - 0.08)
     for (y1, y2), implant in ((VSS_RAIL, "psdm"), (VDD_RAIL, "nsdm")):
         drawing.box("met1", x1, y1, x2, y2)
         drawing.box("tap", x1, y1 + 0.045, x2, y2 - 0.045)
-        drawing.box(implant, x1, y1 - 0.08, x2, y2 + 0.08)
+        drawing.box(implant, x1 - past["left"], y1 - 0.08, x2 + past["right"], y2 + 0.08)
         drawing.box("li", x1, y1 + 0.165, x2, y2 - 0.165)
         for i in range(int((x2 - x1 - 0.12) / 0.34)):
             drawing.square("licon", x1 + 0.205 + i * 0.34, (y1 + y2) / 2, 0.17)
@@ -292,13 +296,8 @@ def build():
     width = x
 
     spans = drawing.segments()
-    rails(drawing, 0.0, chain)
-    rails(drawing, chain + (stages + 2) * PITCH, width)
-    # the taps run to the block's sides, where no other implant butts them: 0.125 um more implant
-    # there (nsd.5a, psd.5a)
-    for (y1, y2), implant in ((VSS_RAIL, "psdm"), (VDD_RAIL, "nsdm")):
-        for x1, x2 in ((-0.125, 0.0), (width, width + 0.125)):
-            drawing.box(implant, x1, y1 - 0.08, x2, y2 + 0.08)
+    rails(drawing, 0.0, chain, sides=("left",))
+    rails(drawing, chain + (stages + 2) * PITCH, width, sides=("right",))
     drawing.box("nwell", -0.2, P_BOTTOM - 0.18, width + 0.2, VDD_RAIL[1] + 0.18)
 
     # line capacitors, pbias over the vdd rail and nbias under the vss rail, both reached between the

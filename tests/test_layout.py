@@ -7,7 +7,6 @@ from pathlib import Path
 import klayout.db as db
 
 ENCLOSURE = 125  # nm, nsd.5a and psd.5a
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
 
 
 def lcchain():
@@ -18,12 +17,14 @@ def lcchain():
     return module
 
 
+LCCHAIN = lcchain()
+LAYERS = {name: LCCHAIN.LAYERS[name] for name in ("diff", "tap", "nsdm", "psdm")}
+
+
 def bare(layout, top):
     """Per rule, the parts of a 0.125 um band around its implant's diffusion and tap that no
     implant covers."""
     region = {name: db.Region(top.begin_shapes_rec(layout.layer(*pair))) for name, pair in LAYERS.items()}
-    region["nsdm"].merge()
-    region["psdm"].merge()
     difftap = region["diff"] + region["tap"]
     found = {}
     for rule, own, other in (("nsd.5a", "nsdm", "psdm"), ("psd.5a", "psdm", "nsdm")):
@@ -42,7 +43,7 @@ def drawn(*boxes):
 
 
 def test_lcchain_implants_enclose_diffusion_and_tap():
-    layout, top = lcchain().build()
+    layout, top = LCCHAIN.build()
     found = bare(layout, top)
     assert found == {"nsd.5a": [], "psd.5a": []}, found
 
