@@ -8,6 +8,8 @@ OFF_WIDTH = 16
 RTL = rtl/enkjit_timing.sv rtl/enkjit_count.sv
 LOGIC_SURROUNDINGS = benches/logic/enkjit_surround.sv model/enkjit_chain.sv
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+WHOLE = signoff/enkjit.toml
+OTHERS = $(filter-out $(WHOLE),$(CONFIGS))
 LAYOUT = build/layout/enkjit_lcchain.gds
 # the top bench's typical run folder, as make run and CI leave it
 TYPICAL = build/signoff/enkjit/spec/top/tt
@@ -59,10 +61,20 @@ logic: $(VENV)/done
 unit: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
+# the whole-circuit configuration first, on every core; then the others side by side, each log
+# printed whole in turn
 signoff: $(VENV)/done rtl layout
 	@echo "pending:"; cat signoff/pending
 	signoff lock
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; signoff run $(WHOLE) || status=1; \
+	mkdir -p build/logs; pids=""; \
+	for config in $(OTHERS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids$$! "; \
+	done; \
+	for config in $(OTHERS); do \
+		pid=$${pids%% *}; pids=$${pids#* }; \
+		wait $$pid || status=1; cat build/logs/$$(basename $$config .toml).log; \
+	done; exit $$status
 
 test: unit signoff
 

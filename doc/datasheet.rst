@@ -1282,10 +1282,17 @@ The CI run of commit a17730d, which adds the chain's sweep of switch times to ev
 the sweep rows of the chain's configuration, took 108.0 min of wall time and 676 min of CPU
 (`time`, user and system), on a machine with no other runs after its first minute. Its phases, from
 the run folders' times: set-up and the top bench 67 min (runs of 58.9 to 67.8 min of CPU each, a sweep of 2.0
-to 3.4 min in each), the drift bench 26 min, whose five conditions run in series with a sweep each,
-and the chain's configuration 19 min, whose sweeps take 3.5 min at a 20 ps step and twice that where
-the flight is below 7.3 ns and the spacing halves, as at slow_cold, on sample 3 and in the
+to 3.4 min in each), the drift bench 26 min, whose five conditions then ran in series with a sweep
+each, and the chain's configuration 19 min, whose sweeps take 3.5 min at a 20 ps step and twice that
+where the flight is below 7.3 ns and the spacing halves, as at slow_cold, on sample 3 and in the
 chain_slow_source fault.
+
+The drift bench now runs the block runs of its five conditions side by side: at tt, alone on the
+machine, it took 9.2 min of wall time and printed the same figures as in the CI run of commit
+bf5fad3 (`signoff sim signoff/enkjit.toml drift --corner tt`). `make test` runs the whole-circuit
+configuration first, then the chain's and the sampler's side by side. CI then waits for the
+slowest whole-circuit run, for the longest of the enkjit configuration's other benches, which start
+as the whole-circuit runs end, and for the chain's configuration.
 
 Design runs outside CI
 ----------------------

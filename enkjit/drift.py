@@ -2,6 +2,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from enkjit import blocks, measure, model, spice, tester, top
@@ -40,7 +41,10 @@ def main():
     model.write_edges(edges_path, top.ENABLE_AT * 1e9, edges * 1e9)
     vvp = model.build(folder / "model")
 
-    timing_set = timing_at(*SET_AT, folder)
+    # block runs of the five conditions, side by side
+    with ThreadPoolExecutor(max_workers=1 + len(CONDITIONS)) as pool:
+        timings = list(pool.map(lambda condition: timing_at(*condition, folder), [SET_AT, *CONDITIONS]))
+    timing_set = timings[0]
     window = top.sweep(vvp, timing_set, edges_path, folder / "model")
     figures = {"cstart": window.cstart, "cend": window.cend, "window_codes": len(window.codes)}
     report = model.run(vvp, timing_set, edges_path, window.cstart, window.cend, folder / "model")
@@ -49,8 +53,7 @@ def main():
     # ctrl after a supply step that follows the measurement: the counts stay, the ring's period moves
     shift = 0.0
     total = 0
-    for vdd, temp in CONDITIONS:
-        timing = timing_at(vdd, temp, folder)
+    for (vdd, temp), timing in zip(CONDITIONS, timings[1:]):
         if temp == SET_AT[1]:
             # ticks times ns per volt is ps per mV
             shift = max(shift, count_set * abs(timing.tc_e_ns - timing_set.tc_e_ns) / abs(vdd - SET_AT[0]))
