@@ -143,6 +143,56 @@ phases read as before (4.71, 6.62 and 6.67 nA at tt), while the two later phases
 against 6.2 and 6.7 nA before, since the currents read 2 us after a drop still carry the history
 of the pulses before it.
 
+Steep copies of the receiver outputs at the bridges were tried on the first 0.7 us of the tt
+whole-circuit deck, with the code and clock files of the top bench's tt run folder from the CI
+run of commit 32390f0 (each run on one thread, four to six runs sharing the cores). Each copy is a
+behavioural source, vdd/2 (1 + tanh(g (v - vdd/2))), loaded by 1 pF, so the truncation error
+shortens the step around every crossing and the bridge posts its event close to it. The lag is
+the time from the receiver's crossing, interpolated, to the event, given as its rms about its
+mean, for the even counter ring's ticks (140 rises and 139 falls):
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - time points (rejected)
+     - CPU time
+     - lag rms, rise and fall
+   * - KLU, 10 ps (the deck)
+     - 70,309 (85)
+     - 1,159 s
+     - 2.59 ps, 2.62 ps
+   * - KLU, 20 ps
+     - 36,945 (1,155)
+     - 696 s
+     - 3.92 ps, 5.42 ps
+   * - KLU, 10 ps, copies with g = 10/V
+     - 87,040 (4,779)
+     - 1,466 s
+     - 0.04 ps, 0.12 ps
+   * - KLU, 20 ps, g = 10/V
+     - 54,185 (5,802)
+     - 993 s
+     - 0.05 ps, 0.13 ps
+   * - KLU, 20 ps, g = 3/V
+     - 54,436 (6,325)
+     - 1,009 s
+     - 0.13 ps, 0.09 ps
+   * - KLU, 20 ps, g = 1.5/V
+     - 49,063 (5,116)
+     - 951 s
+     - 0.32 ps, 0.24 ps
+   * - KLU, 30 ps, g = 3/V
+     - 48,678 (9,461)
+     - 933 s
+     - 0.14 ps, 0.21 ps
+
+The copies take out the bridges' quantisation, but the short and rejected steps around the
+about 560 tick edges of this span cost 12,000 to 17,000 points, so the 20 ps deck with them
+saves only 18% of the CPU time of the 10 ps deck here, where both rings run through the
+measurement rounds. The gain's convergence at 20 ps with the copies was not run, and they are
+not in the deck.
+
 The cost of CI's benches is in the datasheet (Run cost).
 
 Time step and integrator (make converge)
