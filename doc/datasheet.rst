@@ -1289,10 +1289,10 @@ chain_slow_source fault.
 
 The drift bench now runs the block runs of its five conditions side by side: at tt, alone on the
 machine, it took 9.2 min of wall time and printed the same figures as in the CI run of commit
-bf5fad3 (`signoff sim signoff/enkjit.toml drift --corner tt`). `make test` runs the whole-circuit
-configuration first, then the chain's and the sampler's side by side. CI then waits for the
-slowest whole-circuit run, for the longest of the enkjit configuration's other benches, which start
-as the whole-circuit runs end, and for the chain's configuration.
+bf5fad3 (`signoff sim signoff/enkjit.toml drift --corner tt`). `make test` starts the
+whole-circuit configuration, and the chain's and the sampler's side by side once no more than four
+whole-circuit runs remain (TOP_RUNS_LEFT in the Makefile). CI then waits for the slowest
+whole-circuit run and for the longest of the benches that start as the whole-circuit runs end.
 
 Design runs outside CI
 ----------------------
