@@ -61,25 +61,16 @@ logic: $(VENV)/done
 unit: $(VENV)/done
 	$(PYTHON) -m pytest -q tests
 
-# The whole-circuit configuration on every core. The others start side by side once its
-# whole-circuit runs have begun and no more than TOP_RUNS_LEFT of them still run, so that they
-# take the cores that its last runs and its shorter benches leave idle; each log is printed whole
-# in turn.
-TOP_RUNS_LEFT = 4
-TOP_RUN = ^[^ ]*python[0-9.]* -m enkjit[.]top
-
+# the whole-circuit configuration first, on every core; then the others side by side, each log
+# printed whole in turn
 signoff: $(VENV)/done rtl layout
 	@echo "pending:"; cat signoff/pending
 	signoff lock
-	@status=0; mkdir -p build/logs; \
-	signoff run $(WHOLE) & whole=$$!; \
-	while kill -0 $$whole 2>/dev/null && ! pgrep -f '$(TOP_RUN)' >/dev/null; do sleep 10; done; \
-	while kill -0 $$whole 2>/dev/null && [ "$$(pgrep -c -f '$(TOP_RUN)')" -gt $(TOP_RUNS_LEFT) ]; do sleep 10; done; \
-	pids=""; \
+	@status=0; signoff run $(WHOLE) || status=1; \
+	mkdir -p build/logs; pids=""; \
 	for config in $(OTHERS); do \
 		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids$$! "; \
 	done; \
-	wait $$whole || status=1; \
 	for config in $(OTHERS); do \
 		pid=$${pids%% *}; pids=$${pids#* }; \
 		wait $$pid || status=1; cat build/logs/$$(basename $$config .toml).log; \

@@ -196,8 +196,9 @@ not in the deck.
 A ctrl output stage in kit cells was tried at tt on the whole 5.05 us of the deck, with the top
 bench's code (cstart 2, cend 18) and clock of a `make run` of commit 5201ab6: a dfrtp_1 on each
 ring's tick receiver took an arm that the logic raised one tick before the target, and an xor2 and
-an or2 rebuilt ctrl, so that ctrl's rise no longer waited for a time point. Each run on one
-thread, two to four whole-circuit runs sharing the cores:
+an or2 rebuilt ctrl from it and the logic's fall toggle, so that ctrl's rise no longer waited for a
+time point. The three runs shared the cores with each other and one or two more, so their times
+compare roughly:
 
 .. list-table::
    :header-rows: 1
@@ -214,6 +215,12 @@ thread, two to four whole-circuit runs sharing the cores:
      - 3,675 s
      - 5.035
      - 2.57 ps
+   * - with the stage, 10 ps
+     - 510,130 (2,043)
+     - 3.42
+     - 5,041 s
+     - 4.810
+     - 9.14 ps
    * - with the stage, 20 ps
      - 305,500 (32,808)
      - 3.99
@@ -221,14 +228,15 @@ thread, two to four whole-circuit runs sharing the cores:
      - 4.997
      - 9.97 ps
 
-At 20 ps the steps are set by the truncation error around the rings' and the fast ring's edges
-(the first 0.7 us took 38,376, 33,488 and 32,699 points at a maximum step of 20, 40 and 80 ps), each
-point costs more iterations, and the stage's 74 transistors add about a tenth to every point, so
-the run was only 10% cheaper, while ctrl's rise moved by 10 ps rms from cycle to cycle: the ring's
-start still follows the bridged clk, and the ticks the step. Looser tolerances (abstol 1e-10 A,
-vntol 10 uV, reltol 2e-3, on the deck at 10 ps) left the points of the first 0.4 us as they were,
-and cut its Newton iterations by at most 5% and its time by at most 2%. The stage is not in the
-design.
+The stage's 74 transistors, clocked on every tick, made each point cost about a third more, and at
+20 ps the steps were set by the truncation error around the rings' and the fast ring's edges (the
+first 0.7 us took 38,376, 33,488 and 32,699 points at a maximum step of 20, 40 and 80 ps), with
+more iterations a point, so the 20 ps run cost 10% less than the deck. ctrl's rise alternated by
+about 9 ps from one use of a ring to the next, at 10 ps as at 20 ps: the arm and fall toggles bring
+the rise through the flop's rising and falling output and the xor's two input edges in turn. The
+gain at 20 ps is 3.9% above that at 10 ps. Looser tolerances (abstol 1e-10 A, vntol 10 uV, reltol
+2e-3, on the deck at 10 ps) left the points of the first 0.4 us as they were, and cut its Newton
+iterations by at most 5% and its time by at most 2%. The stage is not in the design.
 
 The cost of CI's benches is in the datasheet (Run cost).
 

@@ -2,7 +2,6 @@
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from enkjit import blocks, measure, model, spice, tester, top
@@ -41,9 +40,8 @@ def main():
     model.write_edges(edges_path, top.ENABLE_AT * 1e9, edges * 1e9)
     vvp = model.build(folder / "model")
 
-    # block runs of the five conditions, side by side
-    with ThreadPoolExecutor(max_workers=1 + len(CONDITIONS)) as pool:
-        timings = list(pool.map(lambda condition: timing_at(*condition, folder), [SET_AT, *CONDITIONS]))
+    # block runs of the five conditions in turn: signoff gives the bench one core
+    timings = [timing_at(*condition, folder) for condition in [SET_AT, *CONDITIONS]]
     timing_set = timings[0]
     window = top.sweep(vvp, timing_set, edges_path, folder / "model")
     figures = {"cstart": window.cstart, "cend": window.cend, "window_codes": len(window.codes)}
