@@ -1287,12 +1287,15 @@ each, and the chain's configuration 19 min, whose sweeps take 3.5 min at a 20 ps
 where the flight is below 7.3 ns and the spacing halves, as at slow_cold, on sample 3 and in the
 chain_slow_source fault.
 
-The drift bench now runs the block runs of its five conditions side by side: at tt, alone on the
-machine, it took 9.2 min of wall time and printed the same figures as in the CI run of commit
-bf5fad3 (`signoff sim signoff/enkjit.toml drift --corner tt`). `make test` starts the
-whole-circuit configuration, and the chain's and the sampler's side by side once no more than four
-whole-circuit runs remain (TOP_RUNS_LEFT in the Makefile). CI then waits for the slowest
-whole-circuit run and for the longest of the benches that start as the whole-circuit runs end.
+In the CI run of commit b7a1bd3 in a clean clone (`.ci/run`, empty HOME, eight cores) the top runs
+took 60.2 to 68.9 min of CPU each (cpu_min), the slowest, fast_hot, 78 min of wall time against the
+bench's 90 min time-out, and the enkjit configuration failed on the off bench, whose ngspice run
+passed its 30 min time-out among about thirty other simulations
+(doc/failures/ci-tail-oversubscription.rst). The drift bench's block runs now run in turn, on the
+one core that signoff gives the bench, and `make test` runs the whole-circuit configuration first,
+then the chain's and the sampler's side by side. CI then waits for the slowest whole-circuit run,
+for the longest of the enkjit configuration's other benches, which start as the whole-circuit runs
+end, and for the chain's configuration.
 
 Design runs outside CI
 ----------------------
