@@ -1296,6 +1296,8 @@ one core that signoff gives the bench, and `make test` runs the whole-circuit co
 then the chain's and the sampler's side by side. CI then waits for the slowest whole-circuit run,
 for the longest of the enkjit configuration's other benches, which start as the whole-circuit runs
 end, and for the chain's configuration.
+The CI run of commit 522c14b, so scheduled, took 114 min of wall time and 736 min of CPU (`time`,
+user and system); its top runs took 63.8 to 72.6 min of CPU each, fast_hot 73 min of wall time.
 
 Design runs outside CI
 ----------------------
